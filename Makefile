@@ -6,16 +6,20 @@ CONFIG ?= signoff/riegel.toml
 BENCH  ?= gain
 CORNER ?= tt
 
-.PHONY: all test bench signoff lock clean
+.PHONY: all deps test bench signoff lock clean
 
 all: seq
 
 include mk/seq.mk
 
-test: seq
+# what the tests and measurements import
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps seq
 	python3 -m pytest -q tests
 
-bench: seq
+bench: deps seq
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: seq
