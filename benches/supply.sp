@@ -3,8 +3,8 @@ riegel supply bench: active and power-down current
 * supply.sp : supply current, active and in power-down
 * ----------------------------------------------------------------------------
 * The macro wakes at 20 us, runs active to 1.5 ms and is powered down at
-* 1.5 ms with CLK still running. Each current is the mean over whole clock
-* periods, taken after the state has settled.
+* 1.5 ms with CLK still running. The currents of VDD, VCM, PD and CLK are
+* each the mean over whole clock periods, taken after the state has settled.
 .include $ROOT/ip/riegel.spice
 .include $ROOT/benches/common.sp
 .model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
@@ -14,14 +14,28 @@ VSP  SP   0  {vcm}
 VSN  SN   0  {vcm}
 VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0  1.5m 0  1.50001m {vdd})
 
-.save i(VDD) v(READY)
+.save i(VDD) i(VCMS) i(VPD) i(VCLK) v(READY)
 .control
-tran 0.2u 2.2m
-meas tran iact   avg  i(VDD)   from=1.2m to=1.5m
-meas tran ipd    avg  i(VDD)   from=2.0m to=2.2m
-meas tran ready  find v(READY) at=1.45m
-let i_active_ua = -iact * 1e6
-let i_pd_na     = -ipd * 1e9
+* 50 ns step limit, failures item 8
+tran 0.2u 2.2m 0 50n
+* Each pin's mean current is taken over whole clock periods, and the
+* magnitudes are summed, so current that one pin takes back from another
+* still counts.
+meas tran act_vdd  avg  i(VDD)   from=1.2m to=1.5m
+meas tran act_vcm  avg  i(VCMS)  from=1.2m to=1.5m
+meas tran act_pd   avg  i(VPD)   from=1.2m to=1.5m
+meas tran act_clk  avg  i(VCLK)  from=1.2m to=1.5m
+meas tran pd_vdd   avg  i(VDD)   from=2.0m to=2.2m
+meas tran pd_vcm   avg  i(VCMS)  from=2.0m to=2.2m
+meas tran pd_pd    avg  i(VPD)   from=2.0m to=2.2m
+meas tran pd_clk   avg  i(VCLK)  from=2.0m to=2.2m
+meas tran ready    find v(READY) at=1.45m
+let i_active_ua = (abs(act_vdd) + abs(act_vcm) + abs(act_pd) + abs(act_clk)) * 1e6
+let i_pd_na     = (abs(pd_vdd) + abs(pd_vcm) + abs(pd_pd) + abs(pd_clk)) * 1e9
+let i_pd_vdd_na = abs(pd_vdd) * 1e9
+let i_pd_vcm_na = abs(pd_vcm) * 1e9
+let i_pd_pd_na  = abs(pd_pd) * 1e9
+let i_pd_clk_na = abs(pd_clk) * 1e9
 let t_end       = time[length(time) - 1]
 * A failed measure keeps its old value, so no figure is printed unless the
 * run reached its end. The active figure also needs READY high, because a
@@ -36,6 +50,10 @@ else
     echo "supply: READY is low at 1.45 ms, no active current"
   end
   echo "i_pd_na = $&i_pd_na"
+  echo "i_pd_vdd_na = $&i_pd_vdd_na"
+  echo "i_pd_vcm_na = $&i_pd_vcm_na"
+  echo "i_pd_pd_na = $&i_pd_pd_na"
+  echo "i_pd_clk_na = $&i_pd_clk_na"
 end
 .endc
 .end
