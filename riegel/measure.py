@@ -13,9 +13,10 @@ import os
 
 import numpy as np
 
-WINDOW_SLACK = 1e-6     # of a period, for window ends that meet the last sample
-FOLD_POINTS  = 200      # samples a period in folded_pp
-NOISE_POINTS = 2001     # log grid of the folded-noise integral
+WINDOW_SLACK  = 1e-6    # of a period, for window ends that meet the last sample
+FOLD_POINTS   = 200     # samples a period in folded_pp
+DRIFT_PERIODS = 5       # last periods that must hold still in wake_time
+NOISE_POINTS  = 2001    # log grid of the folded-noise integral
 
 
 # ----------------------------------------------------------------------------
@@ -196,14 +197,20 @@ def _crossing(t, v, threshold, after, rising):
     return None
 
 
-def wake_time(t, v_out, ready, period, t_pd_fall, tolerance, threshold):
-    """Time from PD falling until READY is high and the output has settled."""
+def wake_time(t, v_out, ready, period, t_pd_fall, tolerance, threshold, drift):
+    """Time from PD falling until READY is high and the output has settled.
+
+    The settled level is the mean of the last two periods, so the output must
+    stay within drift over its last five periods, or the run is too short to
+    tell and the figure fails.
+    """
     t, v_out = _waveform(t, v_out, "v_out")
     t, ready = _waveform(t, ready, "ready")
     period = _scalar("period", period, positive=True)
     t_pd_fall = _scalar("t_pd_fall", t_pd_fall)
     tolerance = _scalar("tolerance", tolerance, positive=True)
     threshold = _scalar("threshold", threshold)
+    drift = _scalar("drift", drift, positive=True)
     if not t[0] <= t_pd_fall < t[-1]:
         raise ValueError(f"t_pd_fall {t_pd_fall:g} s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
     t_ready = rising_crossing(t, ready, threshold, t_pd_fall)
@@ -213,6 +220,12 @@ def wake_time(t, v_out, ready, period, t_pd_fall, tolerance, threshold):
         raise ValueError("fewer than three whole periods follow READY")
     series = period_series(t, v_out, period, t_pd_fall, t[-1])
     means = np.array([mean for _, mean in series])
+    tail = means[-DRIFT_PERIODS:]
+    if len(tail) < DRIFT_PERIODS:
+        raise ValueError(f"fewer than {DRIFT_PERIODS} whole periods follow PD falling")
+    if tail.max() - tail.min() > drift:
+        raise ValueError(f"output still moves {(tail.max() - tail.min()) * 1e3:.3g} mV over its last "
+                         f"{DRIFT_PERIODS} periods, more than {drift * 1e3:g} mV")
     final = means[-2:].mean()
     outside = np.nonzero(np.abs(means - final) > tolerance)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1

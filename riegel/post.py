@@ -118,20 +118,39 @@ def chop(args):
 
 
 def wake(args):
-    time, vout, ready, pd, vpin, iin = table("wake.txt", ("time", "vout", "ready", "pd", "vpin", "iin"))
+    """Wake-up, input impedance and range-limit figures; a wake-up that cannot
+    be judged is reported and left out, so its row fails as not measured."""
+    time, vout, ready, pd, vin, vpin, iin = table(
+        "wake.txt", ("time", "vout", "ready", "pd", "vin", "vpin", "iin"))
+    vout, vin = real("vout", vout), real("vin", vin)
     level = THRESHOLD * args.vdd
     t_pd_fall = measure.falling_crossing(time, real("pd", pd), level)
     if t_pd_fall is None:
         raise PostError(f"pd never falls below {level:g} V")
-    t_wake = measure.wake_time(time, real("vout", vout), real("ready", ready), args.period,
-                               t_pd_fall, args.tolerance, level)
-    start, stop = args.settled if args.settled else (time[-1] - 5 * args.period, time[-1])
+    if time[-1] < args.high[1]:
+        raise PostError(f"the run ends at {time[-1]:g} s, before the wake window ends at {args.high[1]:g} s")
+    awake = time <= args.high[1]
+    figures = []
+    try:
+        t_wake = measure.wake_time(time[awake], vout[awake], real("ready", ready)[awake], args.period,
+                                   t_pd_fall, args.tolerance, level, args.drift)
+        figures.append(("t_wake_ms", t_wake * 1e3))
+    except ValueError as error:
+        print(f"post wake: no wake-up time: {error}", file=sys.stderr)
+    start, stop = args.settled if args.settled else (args.high[1] - 5 * args.period, args.high[1])
     voltage = measure.period_average(time, real("vpin", vpin), args.period, start, stop)
     current = measure.period_average(time, real("iin", iin), args.period, start, stop)
     if voltage * current <= 0:
         raise PostError(f"input current {current:.4g} A does not follow input voltage {voltage:.4g} V")
-    return [("t_wake_ms", t_wake * 1e3),
-            ("zin_mohm",  voltage / current / 1e6)]
+    out_high = measure.period_average(time, vout, args.period, *args.high)
+    out_low  = measure.period_average(time, vout, args.period, *args.low)
+    in_high  = measure.period_average(time, vin, args.period, *args.high)
+    in_low   = measure.period_average(time, vin, args.period, *args.low)
+    glitch   = measure.folded_pp(time, vout, args.period, *args.high)
+    return figures + [
+            ("zin_mohm",      voltage / current / 1e6),
+            ("gain_range_db", measure.gain_db(out_high, out_low, in_high, in_low)),
+            ("glitch_mvpp",   glitch * 1e3)]
 
 
 def start(args):
@@ -207,12 +226,17 @@ def parser():
     command.add_argument("--gain", type=positive, default=40.0, help="linear gain")
     command.set_defaults(run=chop)
 
-    command = benches.add_parser("wake", help="wake.txt: time, vout, ready, pd, vpin, iin")
+    command = benches.add_parser("wake", help="wake.txt: time, vout, ready, pd, vin, vpin, iin")
+    command.add_argument("--high", type=window, required=True,
+                         help="T0:T1 at the range limit, s; wake-up is judged up to T1")
+    command.add_argument("--low", type=window, required=True, help="T0:T1 after the step down, s")
     command.add_argument("--vdd", type=positive, default=supply(), required=supply() is None,
                          help="supply, V (default SIGNOFF_VDD)")
-    command.add_argument("--settled", type=window, help="T0:T1 of the input impedance, s (default last 5 periods)")
+    command.add_argument("--settled", type=window, help="T0:T1 of the input impedance, s (default the last 5 periods of --high)")
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.add_argument("--tolerance", type=positive, default=1e-3, help="settling band, V")
+    command.add_argument("--drift", type=positive, default=1e-4,
+                         help="largest move of the output over its last five periods, V")
     command.set_defaults(run=wake)
 
     command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t")

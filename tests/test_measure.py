@@ -143,29 +143,47 @@ def wake_signals(t_ready, t_settle, stop=3e-3, step=10e-3):
 ])
 def test_wake_time(t_ready, t_settle, expected):
     t, vout, ready = wake_signals(t_ready, t_settle)
-    wake = measure.wake_time(t, vout, ready, PERIOD, 0.1e-3, 1e-3, 0.6)
+    wake = measure.wake_time(t, vout, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
     assert wake == pytest.approx(expected, abs=1e-9)
+
+
+def test_wake_time_drift():
+    # The signal drifts 0.17 V/s of its own, so the first means of the last
+    # five periods lie 0.4 ms from the last: +0.3 V/s gives 0.187 mV and
+    # -0.6 V/s gives 0.173 mV.
+    t, vout, ready = wake_signals(1.0e-3, 1.5e-3)
+    rising = vout + 0.3 * t
+    falling = vout - 0.6 * t
+    assert measure.wake_time(t, rising, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 2e-4) == pytest.approx(1.4e-3, abs=1e-9)
+    with pytest.raises(ValueError, match="0.187 mV over its last 5 periods"):
+        measure.wake_time(t, rising, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
+    with pytest.raises(ValueError, match="0.173 mV"):
+        measure.wake_time(t, falling, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
 
 
 def test_wake_time_ignores_ready_before_pd():
     t, vout, ready = wake_signals(1.0e-3, 1.5e-3)
     early = np.where(t < 0.05e-3, 1.2, ready)
-    assert measure.wake_time(t, vout, early, PERIOD, 0.1e-3, 1e-3, 0.6) == pytest.approx(1.4e-3, abs=1e-9)
+    assert measure.wake_time(t, vout, early, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4) == pytest.approx(1.4e-3, abs=1e-9)
 
 
 def test_wake_time_garbled():
     t, vout, ready = wake_signals(1.0e-3, 1.5e-3)
     with pytest.raises(ValueError, match="READY never rises"):
-        measure.wake_time(t, vout, np.zeros_like(t), PERIOD, 0.1e-3, 1e-3, 0.6)
+        measure.wake_time(t, vout, np.zeros_like(t), PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
     with pytest.raises(ValueError, match="never settles"):
-        measure.wake_time(t, vout + 100 * t, ready, PERIOD, 0.1e-3, 1e-3, 0.6)
+        measure.wake_time(t, vout + 100 * t, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1.0)
+    with pytest.raises(ValueError, match="still moves"):
+        measure.wake_time(t, vout + 100 * t, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
+    with pytest.raises(ValueError, match="positive"):
+        measure.wake_time(t, vout, ready, PERIOD, 0.1e-3, 1e-3, 0.6, 0.0)
     late_t, late_vout, late_ready = wake_signals(2.85e-3, 1.5e-3)
     with pytest.raises(ValueError, match="fewer than three"):
-        measure.wake_time(late_t, late_vout, late_ready, PERIOD, 0.1e-3, 1e-3, 0.6)
+        measure.wake_time(late_t, late_vout, late_ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
     with pytest.raises(ValueError, match="outside the data"):
-        measure.wake_time(t, vout, ready, PERIOD, 5e-3, 1e-3, 0.6)
+        measure.wake_time(t, vout, ready, PERIOD, 5e-3, 1e-3, 0.6, 1e-4)
     with pytest.raises(ValueError, match="has"):
-        measure.wake_time(t, vout[:-1], ready, PERIOD, 0.1e-3, 1e-3, 0.6)
+        measure.wake_time(t, vout[:-1], ready, PERIOD, 0.1e-3, 1e-3, 0.6, 1e-4)
 
 
 def test_crossings():

@@ -121,23 +121,64 @@ def test_chop(tmp_path, offset, options, expected):
 # ----------------------------------------------------------------------------
 # wake
 # ----------------------------------------------------------------------------
+WAKE_WINDOWS = ("--high", "2.0e-3:2.4e-3", "--low", "2.8e-3:3.2e-3")
+
+
+def wake_vectors(stop=3.2e-3, output_step=-40e-3):
+    """Wake-up at 1.4 ms after PD, +5 mV in, then a 1 mV step down at 2.4 ms."""
+    t = time_grid(stop)
+    pd = np.interp(t, [0, 0.0995e-3, 0.1005e-3, stop], [1.2, 1.2, 0, 0])
+    ready = np.interp(t, [0, 0.9995e-3, 1.0005e-3, stop], [0, 0, 1.2, 1.2])
+    level = np.interp(t, [0, 1.49e-3, 1.5e-3, 2.4e-3, 2.401e-3, stop],
+                      [0.21, 0.21, 0.2, 0.2, 0.2 + output_step, 0.2 + output_step])
+    vout = level + square(t, PERIOD, 50e-3, -50e-3)
+    vin = np.interp(t, [0, 2.4e-3, 2.401e-3, stop], [5e-3, 5e-3, 4e-3, 4e-3])
+    vpin = vin + square(t, PERIOD, 1e-3, -1e-3)
+    iin = vin / 40e6 + square(t, PERIOD, 1e-9, -1e-9)
+    return {"time": t, "vout": vout, "ready": ready, "pd": pd, "vin": vin, "vpin": vpin, "iin": iin}
+
+
 def test_wake(tmp_path):
-    t = time_grid(3e-3)
-    pd = np.interp(t, [0, 0.0995e-3, 0.1005e-3, 3e-3], [1.2, 1.2, 0, 0])
-    ready = np.interp(t, [0, 0.9995e-3, 1.0005e-3, 3e-3], [0, 0, 1.2, 1.2])
-    vout = 0.45 + np.interp(t, [0, 1.49e-3, 1.5e-3, 3e-3], [10e-3, 10e-3, 0, 0]) \
-        + square(t, PERIOD, 50e-3, -50e-3)
-    vpin = 5e-3 + square(t, PERIOD, 1e-3, -1e-3)
-    iin = 5e-3 / 40e6 + square(t, PERIOD, 1e-9, -1e-9)
-    vectors = {"time": t, "vout": vout, "ready": ready, "pd": pd, "vpin": vpin, "iin": iin}
+    vectors = wake_vectors()
     write_table(tmp_path / "wake.txt", vectors)
-    values = figures(run_post(tmp_path, "wake", "--vdd", "1.2"))
+    values = figures(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS))
     assert values["t_wake_ms"] == pytest.approx(1.4, abs=1e-6)
     assert values["zin_mohm"] == pytest.approx(40.0, rel=1e-6)
-    assert_fails(run_post(tmp_path, "wake", "--vdd", "4.0"), "pd never falls")
-    vectors["iin"] = -iin
+    assert values["gain_range_db"] == pytest.approx(20 * math.log10(40.0), abs=1e-4)
+    assert values["glitch_mvpp"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_wake_gain_range_smaller_step(tmp_path):
+    write_table(tmp_path / "wake.txt", wake_vectors(output_step=-20e-3))
+    values = figures(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS))
+    assert values["gain_range_db"] == pytest.approx(20 * math.log10(20.0), abs=1e-4)
+
+
+def test_wake_drift_leaves_out_wake_time(tmp_path):
+    drifting = wake_vectors()
+    drifting["vout"] = drifting["vout"] + 1.0 * drifting["time"]
+    write_table(tmp_path / "wake.txt", drifting)
+    result = run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS)
+    values = figures(result)
+    assert "t_wake_ms" not in values
+    assert "still moves" in result.stderr
+    assert values["zin_mohm"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_wake_faults(tmp_path):
+    vectors = wake_vectors()
     write_table(tmp_path / "wake.txt", vectors)
-    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2"), "does not follow")
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "4.0", *WAKE_WINDOWS), "pd never falls")
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2"), "required")
+    write_table(tmp_path / "wake.txt", {**vectors, "iin": -vectors["iin"]})
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "does not follow")
+    write_table(tmp_path / "wake.txt", wake_vectors(output_step=40e-3))
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "against the input")
+    write_table(tmp_path / "wake.txt", wake_vectors(stop=2.2e-3))
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "before the wake window ends")
+    missing = {name: values for name, values in vectors.items() if name != "vin"}
+    write_table(tmp_path / "wake.txt", missing)
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "no vector vin")
 
 
 # ----------------------------------------------------------------------------
