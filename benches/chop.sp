@@ -15,7 +15,8 @@ VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 2m
+* 50 ns step limit, failures item 8
+tran 0.2u 2m 0 50n
 let vout = v(OUTP) - v(OUTN)
 wrdata chop.txt vout
 .endc

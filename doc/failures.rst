@@ -74,7 +74,27 @@ place of the MIM devices did not help. Gear integration with reltol 1e-4 and
 100 Newton iterations a step runs the gain bench at tt through. Other
 settings and the other benches still stop at some edges, and which edge
 moves with any change of the netlist, so every transient deck is kept as
-short as its measurement allows (2.1 ms for gain). Open.
+short as its measurement allows.
+
+The stops that remained were traced on the start bench at tt, which stops at
+0.7 ms, the first clock edge after power-down is released. ngspice gives the
+step as 2.5e-19 s, which is its minimum step (1e-11 of the 0.2 us maximum)
+cut once more by 8, so Newton failed at every step size down to the floor.
+At such steps the companion conductance of every capacitor is so large that
+the current test of the devices fails on rounding alone, so the small steps
+say nothing about the circuit. The first failing step is a long one into the
+edge. The deck still stops at the same edge with the gate-current model off,
+with the sequencer's clock input tied low (no digital event at that edge),
+and with the d_cosim and bridge delays raised to 10 ns. It runs through with
+a maximum step of 1 us or 50 ns, but not 200 ns, and also when the run is
+paused before the edge and resumed. These runs found no circuit cause, so
+the stop is taken as a path-dependent Newton failure of the long step. Every
+transient deck therefore limits the step to 50 ns, which took this deck
+through, as it did four stopped runs of the first landing. It
+costs about 1.8 times the CPU time of the unlimited step (start bench at tt,
+122 s against 67 s for 1 ms). Open until every run of the sign-off finishes;
+a run that still stops is listed in ``signoff/pending`` with its corner and
+time.
 
 9. HOLD gates drawing current in power-down
 -------------------------------------------
