@@ -11,6 +11,7 @@ CORNER ?= tt
 all: seq
 
 include mk/seq.mk
+include mk/layout.mk
 
 test: seq
 	python3 -m pytest -q tests

@@ -140,3 +140,25 @@ and start benches converged only through ngspice's transient fallback, so a
 node may float or be unsettled there. The held-phase figures (noise, phase
 margins, a0, gp_shift) therefore rest on operating points that are not yet
 checked node by node. Open.
+
+17. Gate exit through a notch refused by both decks
+---------------------------------------------------
+The first ELT procedure led the ring gate out through a notch cut in the
+source ring, as a probe had shown that Magic then extracts one device. With
+the poly filling the notch, KLayout's deck flags Gat.d where the poly abuts
+the notch's sides, and Magic flags Gat.c, Gat.d and Act.c there. With 70 nm
+of field beside the poly, both decks flag Gat.c and Act.c at the gate's edge
+in the gap. The gate now crosses the source ring to its poly contact. That
+crossing is a gate from source to source, both decks pass it, and Magic
+still extracts the ring as one sg13_lv_nmos, with the same width as with the
+notch, because it folds the crossing into the ring device.
+
+18. Every ELT breaks the kit's rule against bent gates
+------------------------------------------------------
+Gat.f forbids 45 and 90 degree bends of GatPoly over Activ. A ring gate has
+four 90 degree bends, or eight 135 degree ones with cut corners, so each ELT
+gives one Gat.f error in KLayout's deck (extra rules, which signoff runs) and
+twelve in Magic's. No ring geometry avoids it; the corners cannot leave
+Activ without putting a field edge under the gate, which the ELT exists to
+avoid. chop_in and chop_fb are clean in both decks but for these errors.
+Open, for a decision on the rule.
