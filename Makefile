@@ -11,6 +11,7 @@ CORNER ?= tt
 all: seq
 
 include mk/seq.mk
+include mk/layout.mk
 
 # what the tests and measurements import
 deps:
