@@ -117,40 +117,70 @@ def chop(args):
             ("ripple_mvpp", ripple * 1e3)]
 
 
+WAKE_VECTORS = ("time", "vout", "ready", "pd", "vin", "vpin", "iin")
+
+
+def wake_run(name, args, window=None, pd_after=None):
+    """Vectors of one wake file, and its wake-up time in s or the reason
+    why none can be judged. The wake-up runs from the first PD fall after
+    pd_after and is judged up to the end of window."""
+    data = dict(zip(WAKE_VECTORS, table(name, WAKE_VECTORS)))
+    for vector in WAKE_VECTORS:
+        real(vector, data[vector])
+    time = data["time"]
+    stop = (window or args.high)[1]
+    level = THRESHOLD * args.vdd
+    t_pd_fall = measure.falling_crossing(time, data["pd"], level, pd_after)
+    if t_pd_fall is None:
+        raise PostError(f"{name}: pd never falls below {level:g} V"
+                        + ("" if pd_after is None else f" after {pd_after:g} s"))
+    if time[-1] < stop:
+        raise PostError(f"{name}: the run ends at {time[-1]:g} s, before the wake window ends at {stop:g} s")
+    awake = time <= stop
+    try:
+        return data, measure.wake_time(time[awake], data["vout"][awake], data["ready"][awake], args.period,
+                                       t_pd_fall, args.tolerance, level, args.drift)
+    except ValueError as error:
+        return data, f"{name}: {error}"
+
+
 def wake(args):
     """Wake-up, input impedance and range-limit figures; a wake-up that cannot
     be judged is reported and left out, so its row fails as not measured."""
-    time, vout, ready, pd, vin, vpin, iin = table(
-        "wake.txt", ("time", "vout", "ready", "pd", "vin", "vpin", "iin"))
-    vout, vin = real("vout", vout), real("vin", vin)
-    level = THRESHOLD * args.vdd
-    t_pd_fall = measure.falling_crossing(time, real("pd", pd), level)
-    if t_pd_fall is None:
-        raise PostError(f"pd never falls below {level:g} V")
-    if time[-1] < args.high[1]:
-        raise PostError(f"the run ends at {time[-1]:g} s, before the wake window ends at {args.high[1]:g} s")
-    awake = time <= args.high[1]
+    data, t_wake = wake_run("wake.txt", args, pd_after=args.pd_after)
+    time, vout, vin = data["time"], data["vout"], data["vin"]
     figures = []
-    try:
-        t_wake = measure.wake_time(time[awake], vout[awake], real("ready", ready)[awake], args.period,
-                                   t_pd_fall, args.tolerance, level, args.drift)
+    if isinstance(t_wake, str):
+        print(f"post wake: no wake-up time: {t_wake}", file=sys.stderr)
+    else:
         figures.append(("t_wake_ms", t_wake * 1e3))
-    except ValueError as error:
-        print(f"post wake: no wake-up time: {error}", file=sys.stderr)
     start, stop = args.settled if args.settled else (args.high[1] - 5 * args.period, args.high[1])
-    voltage = measure.period_average(time, real("vpin", vpin), args.period, start, stop)
-    current = measure.period_average(time, real("iin", iin), args.period, start, stop)
+    voltage = measure.period_average(time, data["vpin"], args.period, start, stop)
+    current = measure.period_average(time, data["iin"], args.period, start, stop)
     if voltage * current <= 0:
         raise PostError(f"input current {current:.4g} A does not follow input voltage {voltage:.4g} V")
-    out_high = measure.period_average(time, vout, args.period, *args.high)
-    out_low  = measure.period_average(time, vout, args.period, *args.low)
-    in_high  = measure.period_average(time, vin, args.period, *args.high)
-    in_low   = measure.period_average(time, vin, args.period, *args.low)
-    glitch   = measure.folded_pp(time, vout, args.period, *args.high)
-    return figures + [
-            ("zin_mohm",      voltage / current / 1e6),
-            ("gain_range_db", measure.gain_db(out_high, out_low, in_high, in_low)),
-            ("glitch_mvpp",   glitch * 1e3)]
+    figures += [("zin_mohm",    voltage / current / 1e6),
+                ("glitch_mvpp", measure.folded_pp(time, vout, args.period, *args.high) * 1e3)]
+    if args.low:
+        out_high = measure.period_average(time, vout, args.period, *args.high)
+        out_low  = measure.period_average(time, vout, args.period, *args.low)
+        in_high  = measure.period_average(time, vin, args.period, *args.high)
+        in_low   = measure.period_average(time, vin, args.period, *args.low)
+        figures.append(("gain_range_db", measure.gain_db(out_high, out_low, in_high, in_low)))
+    return figures
+
+
+def wake_pair(args):
+    """Wake-up from power-down and again after a PD pulse, the worst of both
+    and the second alone."""
+    times = []
+    for window, pd_after in ((args.high, None), (args.pulse, args.pulse_after)):
+        _, t_wake = wake_run("wake.txt", args, window, pd_after)
+        if isinstance(t_wake, str):
+            raise PostError(t_wake)
+        times.append(t_wake)
+    return [("t_wake_ms",       measure.worst(times, "max") * 1e3),
+            ("t_wake_pulse_ms", times[1] * 1e3)]
 
 
 def start(args):
@@ -209,6 +239,17 @@ def noise(args):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def wake_arguments(command):
+    command.add_argument("--high", type=window, required=True,
+                         help="T0:T1 at the range limit, s; wake-up is judged up to T1")
+    command.add_argument("--vdd", type=positive, default=supply(), required=supply() is None,
+                         help="supply, V (default SIGNOFF_VDD)")
+    command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
+    command.add_argument("--tolerance", type=positive, default=1e-3, help="settling band, V")
+    command.add_argument("--drift", type=positive, default=1e-4,
+                         help="largest move of the output over its last five periods, V")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m riegel.post",
                                   description="bench figures from wrdata files in $SIGNOFF_DIR")
@@ -227,17 +268,20 @@ def parser():
     command.set_defaults(run=chop)
 
     command = benches.add_parser("wake", help="wake.txt: time, vout, ready, pd, vin, vpin, iin")
-    command.add_argument("--high", type=window, required=True,
-                         help="T0:T1 at the range limit, s; wake-up is judged up to T1")
-    command.add_argument("--low", type=window, required=True, help="T0:T1 after the step down, s")
-    command.add_argument("--vdd", type=positive, default=supply(), required=supply() is None,
-                         help="supply, V (default SIGNOFF_VDD)")
-    command.add_argument("--settled", type=window, help="T0:T1 of the input impedance, s (default the last 5 periods of --high)")
-    command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
-    command.add_argument("--tolerance", type=positive, default=1e-3, help="settling band, V")
-    command.add_argument("--drift", type=positive, default=1e-4,
-                         help="largest move of the output over its last five periods, V")
+    wake_arguments(command)
+    command.add_argument("--low", type=window, help="T0:T1 after the step down, s (gain_range_db)")
+    command.add_argument("--pd-after", type=float, help="judge the first PD fall after this time, s")
+    command.add_argument("--settled", type=window,
+                         help="T0:T1 of the input impedance, s (default the last 5 periods of --high)")
     command.set_defaults(run=wake)
+
+    command = benches.add_parser("wake_pair", help="wake.txt with a second wake-up after a PD pulse")
+    wake_arguments(command)
+    command.add_argument("--pulse", type=window, required=True,
+                         help="T0:T1 of the second wake-up, s; judged up to T1")
+    command.add_argument("--pulse-after", type=float, required=True,
+                         help="the second wake-up runs from the first PD fall after this time, s")
+    command.set_defaults(run=wake_pair)
 
     command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t")
     command.add_argument("--loops", default=",".join(LOOPS), help="comma list of dm, cm, rrl")

@@ -165,11 +165,72 @@ def test_wake_drift_leaves_out_wake_time(tmp_path):
     assert values["zin_mohm"] == pytest.approx(40.0, rel=1e-6)
 
 
+def test_wake_after_pd_pulse(tmp_path):
+    # A second PD pulse ends at 0.52 ms. The output settles at 1.5 ms, inside
+    # the period that starts at 1.42 ms, so the first settled period starts
+    # at 1.52 ms, 1.0 ms after the pulse.
+    vectors = wake_vectors()
+    t = vectors["time"]
+    pulse = (t > 0.5e-3) & (t < 0.52e-3)
+    vectors["pd"] = np.where(pulse, 1.2, vectors["pd"])
+    write_table(tmp_path / "wake.txt", vectors)
+    values = figures(run_post(tmp_path, "wake", "--vdd", "1.2", "--high", "2.0e-3:2.4e-3",
+                              "--pd-after", "0.3e-3"))
+    assert values["t_wake_ms"] == pytest.approx(1.0, abs=2e-6)
+    assert "gain_range_db" not in values
+    result = run_post(tmp_path, "wake", "--vdd", "1.2", "--high", "2.0e-3:2.4e-3", "--pd-after", "0.6e-3")
+    assert_fails(result, "pd never falls")
+
+
+def pulse_vectors(second_ready=3.0e-3):
+    """Wake-up at 1.4 ms after PD, then a PD pulse from 3.2 to 3.22 ms and
+    READY again at second_ready. PD crosses half the supply at 3.2205 ms on
+    its way down, and the output stays settled after the pulse."""
+    stop = 6.0e-3
+    t = time_grid(stop)
+    pd = np.interp(t, [0, 0.0995e-3, 0.1005e-3, 3.2e-3, 3.201e-3, 3.22e-3, 3.221e-3, stop],
+                   [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    ready = np.interp(t, [0, 0.9995e-3, 1.0005e-3, 3.2e-3, 3.201e-3, second_ready - 0.5e-6,
+                          second_ready + 0.5e-6, stop], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    vout = 0.2 + np.interp(t, [0, 1.49e-3, 1.5e-3, stop], [10e-3, 10e-3, 0, 0]) \
+        + square(t, PERIOD, 50e-3, -50e-3)
+    vin = np.full_like(t, 5e-3)
+    return {"time": t, "vout": vout, "ready": ready, "pd": pd, "vin": vin, "vpin": vin,
+            "iin": vin / 40e6}
+
+
+PULSE_ARGUMENTS = ("wake_pair", "--vdd", "1.2", "--high", "2.8e-3:3.2e-3",
+                   "--pulse", "5.6e-3:6.0e-3", "--pulse-after", "3.21e-3")
+
+
+@pytest.mark.parametrize("second_ready, worst, second", [
+    (4.0e-3, 1.4, 0.7795),
+    (5.0e-3, 1.7795, 1.7795),
+])
+def test_wake_pair(tmp_path, second_ready, worst, second):
+    write_table(tmp_path / "wake.txt", pulse_vectors(second_ready))
+    values = figures(run_post(tmp_path, *PULSE_ARGUMENTS))
+    assert values["t_wake_ms"] == pytest.approx(worst, abs=2e-6)
+    assert values["t_wake_pulse_ms"] == pytest.approx(second, abs=2e-6)
+
+
+def test_wake_pair_faults(tmp_path):
+    vectors = pulse_vectors()
+    write_table(tmp_path / "wake.txt", {**vectors, "vout": vectors["vout"] + 1.0 * vectors["time"]})
+    assert_fails(run_post(tmp_path, *PULSE_ARGUMENTS), "output still moves")
+    write_table(tmp_path / "wake.txt", vectors)
+    late = list(PULSE_ARGUMENTS)
+    late[-1] = "4.0e-3"
+    assert_fails(run_post(tmp_path, *late), "pd never falls below 0.6 V after 0.004 s")
+    (tmp_path / "wake.txt").unlink()
+    assert_fails(run_post(tmp_path, *PULSE_ARGUMENTS), "wake.txt")
+
+
 def test_wake_faults(tmp_path):
     vectors = wake_vectors()
     write_table(tmp_path / "wake.txt", vectors)
     assert_fails(run_post(tmp_path, "wake", "--vdd", "4.0", *WAKE_WINDOWS), "pd never falls")
-    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2"), "required")
+    assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2"), "required: --high")
     write_table(tmp_path / "wake.txt", {**vectors, "iin": -vectors["iin"]})
     assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "does not follow")
     write_table(tmp_path / "wake.txt", wake_vectors(output_step=40e-3))
