@@ -94,9 +94,12 @@ The whole specification check took 428 s in that run.
 
 ## 3. Set-up
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
-this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+The project needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Python 3
+with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+installed on this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. The Python packages that the tests and measurements import (NumPy and
+pytest) are listed in `requirements.txt`, and `make test` and `make bench` install
+them first.
 
 Run the gain bench at the typical corner:
 
