@@ -180,5 +180,39 @@ four 90 degree bends, or eight 135 degree ones with cut corners, so each ELT
 gives one Gat.f error in KLayout's deck (extra rules, which signoff runs) and
 twelve in Magic's. No ring geometry avoids it; the corners cannot leave
 Activ without putting a field edge under the gate, which the ELT exists to
-avoid. chop_in and chop_fb are clean in both decks but for these errors.
-Open, for a decision on the rule.
+avoid. chop_in, chop_fb and cmfb are clean in both decks but for these
+errors. The specification requires every NMOS to be an ELT, so Gat.f on ELT
+gates stays open as a 'tool:' item of ``signoff/pending``. The project's DRC
+targets stand in for signoff's: they fail on any other rule and on any Gat.f
+marker that does not lie on a drawn ELT ring gate (``riegel/drc.py``).
+
+19. PMOS gate contact beside the drain and source straps
+--------------------------------------------------------
+The kit's PMOS generator puts a via and Metal2 on each gate contact. A drain
+or source strap leaving past that contact runs 0.15 um from its Metal2,
+under M2.b. With the contact on one end only, the generator draws the ring
+closer on the other end, and Magic flags pSD.i (pFET 0.3 um from the tap)
+on every device. The generator now draws both contacts with no via
+(viagate 0). The project's via, on a Metal1 landing, goes on the end that
+the gate's strap leaves from, and the drain and source leave from the other
+end, where the contact has Metal1 only.
+
+20. rhigh that neither deck nor GDS reader recognises
+-----------------------------------------------------
+Magic wrote the resistors without nSD and EXTBlock, so the kit's deck passed
+them unchecked and Magic, reading the GDS back, extracted no resistor. With
+the generator's guard ring, Magic's pSD spans the ring and the resistor, so
+an nSD drawn over the resistor alone breaks Rhi.b, which asks for pSD and
+nSD to be one shape; the ring's own pSD lies 0.27 um from the resistor's,
+under the 0.31 um needed to keep them apart. The resistors are now drawn
+without the guard ring, the cell's substrate ring ties the substrate, and
+``layout/implants.py`` adds nSD and EXTBlock as the resistor grown by
+0.18 um. LVS now extracts from the GDS, so a resistor missing there fails.
+
+21. Inner-net labels read back as ports
+---------------------------------------
+Labels on the CMFB's inner buses named its nets for the width table, but
+Magic writes labels and ports to the same GDS text layer, and its
+extraction of the GDS made every label a port, so netgen failed on pin
+matching. Inner nets carry no label, and the width table of the CMFB names
+its devices by their place in the row.

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # extract.tcl : netlist of one drawn cell for LVS
 # ----------------------------------------------------------------------------
-# Run in the output folder with CELL set. Writes CELL.ext and CELL.spice
-# there, devices only (no parasitic capacitance), for netgen.
+# Run in the output folder with CELL set. Reads CELL.gds, the file that is
+# shipped, and writes CELL.ext and CELL.spice there, devices only (no
+# parasitic capacitance), for netgen.
 
 set cell $env(CELL)
-if {![file exists $cell.mag]} { error "extract: $cell.mag is missing" }
+if {![file exists $cell.gds]} { error "extract: $cell.gds is missing" }
+gds read $cell.gds
 load $cell
 select top cell
 extract no all

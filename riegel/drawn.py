@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """ELT widths that Magic extracts beside Giraldo's, from the drawn geometry.
 
-Each ELT's gate is found in the GDS as Activ AND GatPoly with one hole, the
-inner diffusion. Its side a, corner cut c and gate length l are measured on
+Each ELT's gate is found in the GDS as Activ AND GatPoly outside NWell, with
+one hole, the inner diffusion. Its side a, corner cut c and gate length l are measured on
 the ring, Giraldo's W/L is computed from them by riegel.elt, and Magic's W/L
 is read from the device in Magic's .ext file whose corner lies on that ring.
 The schematic device with the same gate and channel nets is named beside it.
@@ -22,6 +22,7 @@ from riegel.elt import EltError, giraldo_wl
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+NWELL = (31, 0)
 TOLERANCE = 0.10          # netgen's width tolerance of the project
 
 
@@ -125,7 +126,7 @@ def measure_ring(hull, hole):
 
 
 def read_rings(gds, cell):
-    """Every ring gate of a cell, flattened."""
+    """Every NMOS ring gate of a cell, flattened; PMOS gates in NWell are left out."""
     import klayout.db as db
     layout = db.Layout()
     try:
@@ -137,8 +138,9 @@ def read_rings(gds, cell):
     top = layout.cell(cell)
     activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    nwell = db.Region(top.begin_shapes_rec(layout.layer(*NWELL)))
     rings = []
-    for polygon in (activ & poly).merged().each():
+    for polygon in ((activ & poly) - nwell).merged().each():
         shape = polygon.to_dtype(layout.dbu)
         if shape.holes() != 1:
             raise DrawnError(f"gate at {shape.bbox()} is not a ring with one hole")

@@ -112,6 +112,24 @@ def test_length_disagreement_fails(tmp_path):
         drawn.widths(rings, drawn.read_ext(EXT.replace("l=26", "l=52")))
 
 
+def test_pmos_gate_in_nwell_left_out(tmp_path):
+    import klayout.db as db
+    gds = ring_gds(tmp_path / "cell.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("cell")
+    pmos = db.DBox(20, 0, 21, 4)
+    top.shapes(layout.layer(1, 0)).insert(db.DBox(19, 1, 22, 3))
+    top.shapes(layout.layer(5, 0)).insert(pmos)
+    layout.write(str(gds))
+    # a bare gate outside NWell is no ring
+    with pytest.raises(drawn.DrawnError, match="not a ring"):
+        drawn.read_rings(gds, "cell")
+    top.shapes(layout.layer(31, 0)).insert(db.DBox(18, -1, 23, 5))
+    layout.write(str(gds))
+    assert len(drawn.read_rings(gds, "cell")) == 1
+
+
 def test_oblong_inner_diffusion_fails(tmp_path):
     with pytest.raises(drawn.DrawnError):
         drawn.read_rings(ring_gds(tmp_path / "cell.gds", square=False), "cell")
