@@ -186,18 +186,50 @@ def parse_comment(text):
 
 
 # ----------------------------------------------------------------------------
+# Netlist rewriting
+# ----------------------------------------------------------------------------
+def rewrite(text):
+    """Netlist text with every ELT device line made anew from the comment
+    above it, keeping its name and nodes."""
+    lines = text.split("\n")
+    for i in range(1, len(lines)):
+        if not _COMMENT.match(lines[i - 1].strip()):
+            continue
+        words = lines[i].split()
+        if len(words) < 6 or words[5] != "sg13_lv_nmos":
+            raise EltError(f"line {i + 1}: no sg13_lv_nmos device below the elt comment")
+        lines[i] = parse_comment(lines[i - 1]).line(*words[:5])
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ELT size and device line by Giraldo's model")
-    parser.add_argument("--a", type=float, required=True, help="inner side, um")
+    parser.add_argument("--rewrite", nargs="+", metavar="FILE",
+                        help="make every ELT line of these netlists anew from its comment")
+    parser.add_argument("--a", type=float, help="inner side, um")
     parser.add_argument("--b", type=float, help="other inner side, um")
-    parser.add_argument("--l", type=float, required=True, help="gate length, um")
+    parser.add_argument("--l", type=float, help="gate length, um")
     parser.add_argument("--c", type=float, default=0.0, help="corner cut, um")
     parser.add_argument("--ps", action="store_true", help="pseudo-symmetric")
     parser.add_argument("--name", default="XM1")
     parser.add_argument("--nodes", nargs=4, default=["d", "g", "s", "b"])
     args = parser.parse_args(argv)
+    if args.rewrite:
+        try:
+            for path in args.rewrite:
+                with open(path) as handle:
+                    text = handle.read()
+                with open(path, "w") as handle:
+                    handle.write(rewrite(text))
+        except (OSError, EltError) as error:
+            print(f"elt: {error}", file=sys.stderr)
+            return 2
+        return 0
+    if args.a is None or args.l is None:
+        parser.error("--a and --l are required without --rewrite")
     try:
         elt = Elt(a=args.a, b=args.b, l=args.l, c=args.c, symmetric=args.ps)
     except EltError as error:

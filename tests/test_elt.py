@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from riegel.elt import Elt, EltError, corner_term, giraldo_wl, parse_comment
+from riegel.elt import Elt, EltError, corner_term, giraldo_wl, parse_comment, rewrite
 
 ROOT = Path(__file__).resolve().parent.parent
 IP   = ROOT / "ip"
@@ -356,3 +356,30 @@ def test_ip_nmos_are_elts():
 def test_ip_no_multiplier():
     faults = scan_multiplier(sorted(IP.glob("*.spice")))
     assert not faults, "\n".join(faults)
+
+
+# ----------------------------------------------------------------------------
+# Rewriting
+# ----------------------------------------------------------------------------
+def test_rewrite_makes_lines_anew():
+    text = ("* elt a=2 l=0.13 c=0 form=ps  chopper\n"
+            "XM1 A PH1 B VSS sg13_lv_nmos w=1u l=0.13u ad=1p as=1p pd=1u ps=1u\n"
+            "XMP1 A G VDD VDD sg13_lv_pmos w=1u l=0.13u\n")
+    lines = rewrite(text).split("\n")
+    expected = Elt(a=2, l=0.13, symmetric=True).line("XM1", "A", "PH1", "B", "VSS")
+    assert lines[1] == expected
+    assert lines[0] == "* elt a=2 l=0.13 c=0 form=ps  chopper"
+    assert lines[2] == "XMP1 A G VDD VDD sg13_lv_pmos w=1u l=0.13u"
+
+
+def test_rewrite_keeps_ip_lines():
+    for path in IP.glob("*.spice"):
+        text = path.read_text()
+        assert rewrite(text) == text, path.name
+
+
+def test_rewrite_garbled():
+    with pytest.raises(EltError):
+        rewrite("* elt a=2 l=0.13 c=0 form=ps\nXMP1 A G VDD VDD sg13_lv_pmos w=1u l=0.13u\n")
+    with pytest.raises(EltError):
+        rewrite("* elt a=2 l=0.13 form=round\nXM1 A G S VSS sg13_lv_nmos w=1u l=0.13u\n")
