@@ -216,3 +216,46 @@ Magic writes labels and ports to the same GDS text layer, and its
 extraction of the GDS made every label a port, so netgen failed on pin
 matching. Inner nets carry no label, and the width table of the CMFB names
 its devices by their place in the row.
+
+22. Wiring capacitance a hundred times too large
+------------------------------------------------
+The first run of the project's extraction gave chop_in 4,037 fF of wiring,
+where signoff's extraction of the same GDS gave 42 fF. The Magic script
+began with 'extract no all', which turns every extraction option off, and
+then turned capacitance and coupling back on. The cause within Magic was
+not traced. ``layout/pex.tcl`` now uses signoff's settings, and both
+extractions give 41.84 fF.
+
+23. Dummy ELTs extracted with a wrong length
+--------------------------------------------
+The OTA's ELT dummies have every terminal on VSS. Magic reports 'Device has
+multiple lengths' for them and extracts l = 0.3 um against the drawn 0.5 um,
+with W = 9.46 um and the substrate's area as the source's, so the width
+table and the project's extraction refused the cell. A device whose gate is
+its only channel net is now a dummy: the width table does not judge it, the
+extraction writes it from its ring, and the LVS netlist drops it, as
+signoff's LVS does.
+
+24. Resistor segments joined by their pSD
+-----------------------------------------
+With 0.6 um between the segments of a resistor, Magic's GDS output filled
+the 0.24 um between their pSD shapes. The pSD no longer matched the
+resistor grown by 0.18 um, so an nSD over rhigh could not have been the
+same shape (Rhi.b), and ``layout/implants.py`` refused the cell. Segments
+are now 1.0 um apart.
+
+25. PMOS gate contacts at l = 0.13 um
+-------------------------------------
+The OTA's chopper PMOS broke M1.d on both gate contacts, 0.063 and
+0.042 um2 against 0.09 um2, and M2.b and V1.b between the gate via's Metal2
+and the ends of the drain and source via columns. Every gate contact now
+carries a Metal1 pad of 0.43 by 0.21 um, and below l = 0.5 um the via
+columns cover half the finger, centred. A bus with a single strap broke
+M3.d in the same cell; a bus is now at least 0.5 um long.
+
+26. rppd and rhigh alike in the GDS
+-----------------------------------
+Magic writes both resistors as PolyRes under pSD, without nSD or EXTBlock,
+so nothing in the GDS tells them apart, and ``layout/implants.py`` would
+have put nSD over the OTA's rppd. Each cell's script now lists the model and
+box of every resistor it draws, and the implants follow that list.

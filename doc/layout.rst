@@ -28,33 +28,59 @@ A net with a bus in both channels is joined at the right end. A substrate
 ring on Metal1 encloses the cell and carries VSS. Every port is labelled on
 its bus at the left end, in the schematic's port order.
 
-The CMFB (``layout/cmfb.tcl``) mixes ELTs with the kit's PMOS and rhigh
-generators in one row (``layout/block.tcl`` and ``layout/parts.tcl``). Each
-terminal goes up or down on a Metal2 strap as the cell's plan says, and
-straps of different nets closer than M2.b stop the run before anything is
-written. A PMOS has gate contacts at both ends but a via on one only, and its
+The CMFB (``layout/cmfb.tcl``) and the OTA (``layout/ota.tcl``) mix ELTs
+with the kit's PMOS, rhigh and rppd generators in one row
+(``layout/block.tcl`` and ``layout/parts.tcl``). Each terminal goes up or
+down on a Metal2 strap as the cell's plan says, and straps of different nets
+closer than M2.b stop the run before anything is written. Each bus runs
+from its first strap to its last, and nets whose buses lie apart share a
+track. A PMOS has gate contacts at both ends but a via on one only, and its
 drain and source leave on the other end, where the contact's Metal1 lies in
-their path but no Metal2. A diode-connected device joins drain and gate on
-one strap. Each PMOS has the generator's guard ring, tied on a via at one of
-its left corners. The rhigh resistors are straight, without a contact bar and
-without the generator's guard ring, whose pSD lies 0.27 um from the
-resistor's own where the kit's deck asks 0.31 um (Rhi.b needs the resistor's
-pSD and nSD to be one shape). The cell's substrate ring ties the substrate
-and is joined to the VSS bus. The drawn cell is flattened without the
-generators' labels before its ports are labelled, and inner nets carry no
-label, because Magic writes every label as text on one GDS layer and reading
-the GDS back makes each a port.
+their path but no Metal2. Both gate contacts carry a Metal1 pad of 0.43 by
+0.21 um, and below l = 0.5 um the drain and source via columns cover half
+the finger (failures item 25). A diode-connected device joins drain and
+gate on one strap. Each PMOS has the generator's guard ring, tied on a via
+at one of its left corners.
 
-Magic leaves nSD and EXTBlock of rhigh out of the GDS, so neither the kit's
-deck nor Magic's own GDS reader would see a resistor. ``layout/implants.py``
-adds both as the resistor grown by 0.18 um after Magic writes the GDS, and
-fails where the pSD under them is not the same shape. Every check below reads
+The resistors are straight, without a contact bar and without the
+generator's guard ring, whose pSD lies 0.27 um from the resistor's own
+where the kit's deck asks 0.31 um (Rhi.b needs the resistor's pSD and nSD
+to be one shape). A resistor longer than 30 um is drawn as the fewest odd
+number of equal segments on the 5 nm grid, 1.0 um apart, joined end to end
+by Metal2 jumpers, so that R1 stays at the top and R2 at the bottom. A plan
+may turn a resistor over, and may join the ends of two neighbouring
+resistors that share a net by a jumper instead of a bus, as the OTA's
+replica chain is joined. The cell's substrate ring ties the substrate and
+is joined to the VSS bus.
+
+The plan draws a schematic device whole, or a PMOS in equal parallel units
+(keys ``NAME.1`` to ``NAME.N``), so that two devices can be interleaved. A
+plan key that names no device draws a dummy of the size of the device or
+unit that it names, every terminal on one net. The OTA draws its input pair
+in four units a device, ABBA BAAB, and its twelve fold sinks ABBA ABBA
+ABBA, each group between two dummies, on VDDA for the PMOS and on VSS for
+the ELTs. A substrate strip runs under the OTA's row and joins the ring's
+sides, so that every ELT lies within LU.b's 20 um of a tie below a deep
+bottom channel.
+
+The drawn cell is flattened without the generators' labels before its
+ports are labelled, and inner nets carry no label, because Magic writes
+every label as text on one GDS layer and reading the GDS back makes each a
+port. Each port is labelled at the left end of its first bus.
+
+Magic leaves nSD of rhigh and EXTBlock of both resistors out of the GDS, so
+neither the kit's deck nor Magic's own GDS reader would see a resistor, and
+the GDS cannot tell rhigh from rppd. The cell's script lists each
+resistor's model and box in ``CELL.resistors``, and ``layout/implants.py``
+adds EXTBlock, and nSD over rhigh, as the resistor grown by 0.18 um. It
+fails where the pSD under them is not the same shape, where a resistor lies
+in no listed box and where a listed box holds none. Every check below reads
 the GDS, extraction included.
 
 The cells drawn so far are shown below, made by ``make layout-picture``.
 
 .. image:: layout_core.png
-   :alt: chop_in, chop_fb and cmfb side by side
+   :alt: chop_in, chop_fb, cmfb and ota side by side
 
 2. Cells
 --------
@@ -87,17 +113,25 @@ targets of section 3.
      - +7.7 %
    * - cmfb
      - 6, a = 1.95, l = 0.3, inner
-     - 87.9 x 70.9
+     - 99.9 x 29.7
      - 72 Gat.f
      - 6 Gat.f
      - match
      - +7.8 %
+   * - ota
+     - 23 and 2 dummies, a = 3.25, l = 0.5, inner; a = 6.5, l = 1, inner;
+       a = 2, l = 0.13, ps
+     - 455.3 x 45.0
+     - 300 Gat.f
+     - 25 Gat.f
+     - match
+     - +1.4 to +9.4 %
 
 Gat.f forbids bent gates, and a ring gate is bent by construction (failures
-item 18). No other rule of either deck is broken. The CMFB's height is set
-by its four 51 um resistors, and its area of 6,236 um2 is mostly empty
-channel above the shorter devices. The OTA and the other blocks are not
-drawn.
+item 18). No other rule of either deck is broken. The CMFB covers 2,971 um2
+and the OTA 20,488 um2. The OTA's row holds 34 PMOS, 25 ELTs and 39
+resistor segments; its height is set by XRTOP's seven segments of 28 um.
+The RRL, PFL, capnet, bias, power and clkgen are not drawn.
 
 3. Checks
 ---------
@@ -116,7 +150,10 @@ gate, and on a report that is missing or garbled.
    * - Target
      - Check
    * - ``make layout``
-     - draws the cells and writes the LVS schematics
+     - draws the cells, writes the LVS schematics and the project's
+       extraction
+   * - ``make layout-extract``
+     - the project's extraction alone, section 5
    * - ``make layout-drc-magic``
      - Magic's full rule deck, Gat.f on ELT ring gates set apart
    * - ``make layout-drc-klayout``
@@ -138,6 +175,10 @@ gate, and on a report that is missing or garbled.
 
 The LVS schematic is the cell's subcircuit without its wire-load estimates
 (capacitors named CW), which are not drawn. Any other capacitor stops the run.
+Before netgen compares the netlists, ``python3 -m riegel.drawn undummy``
+drops the extracted devices whose gate, drain and source are one net, which
+netgen would count as devices. signoff's LVS drops them the same way. The
+width table names such a device 'dummy' and does not judge it.
 
 4. ELT widths
 -------------
@@ -178,9 +219,22 @@ below, from ``make layout-widths`` and a probe cell of ``elt::draw``.
      - 51.05
      - 59.92
      - +17.4 %
+   * - 3.25
+     - 0.5
+     - 0
+     - 28.06
+     - 30.40
+     - +8.3 %
+   * - 6.5
+     - 1.0
+     - 0
+     - 28.06
+     - 30.70
+     - +9.4 %
 
 A ring with cut corners is drawn and extracted as one device, but its width
 is 17 % above Giraldo's, beyond netgen's 10 %, so ELTs keep c = 0. The
+OTA's cascodes, at s/L = 6.5, come closest to that limit. The
 widths of the CMFB's ELTs are given below, from ``make layout-widths``. The
 cell labels its ports only, so the table names each device by its place in
 the row, left to right.
@@ -237,8 +291,11 @@ The inner drain of the CMFB's ELTs is drawn as the schematic gives it. The
 source ring is drawn 0.34 um wide, the narrowest that holds a contact beside
 the gate, where ``riegel/elt.py`` assumes 0.30 um. The figures below compare
 the schematic's line with Magic's extraction of one ELT with a = 1.95 um and
-l = 0.3 um. Magic's ps counts the edge along the gate, 10.2 um, and the two
-sides of the gate exit, where the schematic counts the outer edge alone.
+l = 0.3 um, and with the ring's own figures as ``riegel/drawn.py`` measures
+them on the GDS. Magic's ps counts the edge along the gate, 10.2 um, and the
+two sides of the gate exit, where the schematic counts the outer edge alone.
+The outer edge of the drawn ring is 12.92 um, less the 0.3 um that the gate
+exit crosses.
 
 .. list-table::
    :header-rows: 1
@@ -246,15 +303,15 @@ sides of the gate exit, where the schematic counts the outer edge alone.
    * - Figure
      - Schematic
      - Drawn, Magic
-     - Drawn, outer edge
+     - Drawn, own
    * - ad (um2)
      - 3.8025
      - 3.8025
-     - 
+     - 3.8025
    * - pd (um)
      - 7.80
      - 7.80
-     - 
+     - 7.80
    * - as (um2)
      - 3.42
      - 3.83
@@ -262,15 +319,85 @@ sides of the gate exit, where the schematic counts the outer edge alone.
    * - ps (um)
      - 12.60
      - 23.20
-     - 12.92 (+2.5 %)
+     - 12.62 (+0.2 %)
 
-6. Sign-off
+6. Project's extraction
+-----------------------
+The benches simulate each drawn cell from ``build/layout/CELL.extracted.spice``,
+which ``make layout-extract`` writes in two steps. Magic extracts the GDS
+with ``layout/pex.tcl`` into ``build/layout/pex/``: devices and wiring
+capacitance, no resistance, flat, with the settings of signoff's own
+extraction. ``python3 -m riegel.drawn extracted`` then puts the ports in the
+schematic's order and rewrites each ELT from its ring on the GDS: W is
+Giraldo's W/L of the measured a, l and c times l, ad and pd are the inner
+diffusion's area and perimeter, and as and ps the source ring's area and its
+outer edge, as ``riegel/elt.py`` counts them for the schematic. Each device
+is matched to its ring by the corner that Magic's .ext file gives it. The
+inner diffusion is the terminal with the shorter gate edge and becomes the
+drain. A dummy takes the ring's l, which Magic does not measure on a gate
+whose terminals are one net. Every other device and capacitor is kept as
+Magic wrote it, capacitors of 0 F dropped. Metal that touches no device,
+such as a resistor's body, is tied to ground through 1e15 Ohm. The run
+fails on a netlist or .ext file that it cannot read, on ports other than
+the schematic's, on an ELT that lies on no ring or a ring with no ELT, on
+devices of the netlist that are not those of the .ext file, and on a source
+diffusion shared by two rings.
+
+The changes for the rings drawn so far are given below, from
+``make layout-extract``. Magic's ad, as and pd equal the ring's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ELTs
+     - W (um), Magic to Giraldo
+     - ps (um), Magic to own
+     - Wiring (fF)
+   * - chop_in
+     - 7
+     - 8.35 to 8.2366
+     - 21.38 to 11.86
+     - 41.8
+   * - chop_fb
+     - 4
+     - 9.2 to 8.5458
+     - 23.7 to 12.9
+     - 18.6
+   * - cmfb
+     - 6
+     - 9.0 to 8.3458
+     - 23.2 to 12.62
+     - 136.9
+   * - ota
+     - 5, a = 2
+     - 8.35 to 8.2366
+     - 21.38 to 11.86
+     - 1,029.5
+   * - 
+     - 16, a = 3.25
+     - 15.2 to 14.0297
+     - 36.8 to 19.42
+     - 
+   * - 
+     - 2, a = 6.5
+     - 30.7 to 28.0595
+     - 70.8 to 36.42
+     - 
+
+signoff takes the file as the cell's ``extracted`` netlist, in
+``signoff/core.toml`` for every cell and in ``signoff/riegel.toml`` for
+chop_in, chop_fb and cmfb. It checks that the file matches the schematic,
+which it does within 1 % since both carry Giraldo's widths, and that it
+holds at least half of the capacitance of signoff's own extraction.
+
+7. Sign-off
 -----------
 ``signoff/core.toml`` is a configuration of kind analog on ihp-sg13g2. It
-lists the drawn cells with their GDS from ``make layout`` and the LVS
-schematics, and holds one row of its own, ``ron_in`` through
-``benches/ron.sp`` on the extracted chop_in, at most 4.5 kOhm. Its run gives
-the results below.
+lists the drawn cells with their GDS, the LVS schematics and the project's
+extraction from ``make layout``, and holds one row of its own, ``ron_in``
+through ``benches/ron.sp`` on the extracted chop_in, at most 4.5 kOhm. Its
+run gives the results below.
 
 .. list-table::
    :header-rows: 1
@@ -278,19 +405,19 @@ the results below.
    * - Check
      - Result
    * - drc
-     - open: Gat.f on every ELT, 7, 4 and 6 markers
+     - open: Gat.f on every ELT, 7, 4, 6 and 25 markers
    * - lvs
      - open: ELT widths held to 1 %, see section 4
    * - pex
-     - pass, three cells
+     - pass, four cells, 41.84, 18.61, 136.9 and 1,030 fF
    * - spec
-     - ron_in 0.245 kOhm at tt, 0.904 at ss_cold, 0.139 at ff_hot
+     - ron_in 0.249 kOhm at tt, 0.920 at ss_cold, 0.141 at ff_hot
    * - faults
      - both caught
 
 Two faults are planted. ``tests/faults/pmos_gate_via_landing.patch`` draws
 each PMOS gate via without its Metal1 landing, which the kit's deck catches
 as V1.c1 in cmfb. ``tests/faults/link_via_missing.patch`` leaves out the via2
-that joins a net's two buses, which cuts XMPV from VCTRL and which
-``make layout-lvs`` catches. signoff's lvs cannot catch it while the ELT
-widths keep every cell open there.
+that joins a net's two buses on the lower one, which cuts XMPV from VCTRL
+and which ``make layout-lvs`` catches. signoff's lvs cannot catch it while
+the ELT widths keep every cell open there.

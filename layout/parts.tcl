@@ -17,6 +17,8 @@ namespace eval parts {
     variable pad   0.30      ;# metal1 around a body via, V1.c1 on every side
     variable out   0.05      ;# body via centre outside the ring's centre line
     variable trial -1000     ;# um, trial placement point
+    variable gate_pad {0.43 0.21}  ;# metal1 on a gate contact, um, 0.09 um2 for M1.d
+    variable short 0.5       ;# um, gate length below which via columns are halved
 }
 
 # A trial placement far from the cell gives the offset of the instance box
@@ -67,9 +69,13 @@ proc parts::ring {name child} {
 # generator via there would leave 0.15 um of metal2 beside their path,
 # under M2.b, and a device with one gate contact breaks pSD.i at the other.
 proc parts::pmos {name w l x y gate} {
-    variable via
+    variable via ; variable gate_pad ; variable short
     if {$gate ni {top bottom}} { error "parts: gate side must be top or bottom, got '$gate'" }
-    set params [list w $w l $l nf 1 guard 1 topc 1 botc 1 viagate 0]
+    # Below l = 0.5 um the gate via's metal2 comes within M2.b of the ends
+    # of the drain and source via columns; columns of half the finger's
+    # length, centred, keep them apart.
+    set cover [expr {$l < $short ? 50 : 100}]
+    set params [list w $w l $l nf 1 guard 1 topc 1 botc 1 viagate 0 viasrc $cover viadrn $cover]
     lassign [place sg13g2::sg13_lv_pmos $name $params $x $y] bounds child
     set pins [dict create]
     foreach label {D S G} { dict set pins $label [pin $name $label] }
@@ -80,21 +86,28 @@ proc parts::pmos {name w l x y gate} {
         set gy [elt::snap [expr {[lindex $ring 1] + [lindex $ring 3] - $gy}]]
         dict set pins G [list $gx $gy]
     }
-    # metal1 5 nm past the via across the contact, 50 nm along it (V1.c, V1.c1)
+    # Metal1 on both gate contacts, 5 nm past the via across the contact
+    # (V1.c) and long enough along it for M1.d, which the contact's own
+    # metal misses at l = 0.13 um.
+    lassign $gate_pad along across
+    set other_y [elt::snap [expr {[lindex $ring 1] + [lindex $ring 3] - $gy}]]
+    foreach py [list $gy $other_y] {
+        elt::rect m1 [expr {$gx - $along / 2}] [expr {$py - $across / 2}] [expr {$gx + $along / 2}] [expr {$py + $across / 2}]
+    }
     set v [expr {$via / 2}]
-    elt::rect m1 [expr {$gx - $v - 0.05}] [expr {$gy - $v - 0.005}] [expr {$gx + $v + 0.05}] [expr {$gy + $v + 0.005}]
     elt::rect via1 [expr {$gx - $v}] [expr {$gy - $v}] [expr {$gx + $v}] [expr {$gy + $v}]
     return [dict create box $bounds ring $ring pins $pins]
 }
 
-# rhigh, straight, with no contact bar (CntB.h1) and no guard ring. The
-# generator's ring lies 0.27 um from the resistor's pSD, where the kit's
+# rhigh or rppd, straight, with no contact bar (CntB.h1) and no guard ring.
+# The generator's ring lies 0.27 um from the resistor's pSD, where the kit's
 # deck asks 0.31 um to a pSD that is not the resistor's own (Rhi.b needs
 # the resistor's pSD and nSD identical); the cell's substrate ring ties the
 # substrate instead. R1 is the top end.
-proc parts::rhigh {name w l x y} {
+proc parts::resistor {model name w l x y} {
+    if {$model ni {rhigh rppd}} { error "parts: $model is no rhigh or rppd" }
     set params [list w $w l $l nx 1 guard 0 snake 0 bar 0]
-    lassign [place sg13g2::rhigh $name $params $x $y] bounds child
+    lassign [place sg13g2::$model $name $params $x $y] bounds child
     set pins [dict create]
     foreach label {R1 R2} { dict set pins $label [pin $name $label] }
     return [dict create box $bounds pins $pins]

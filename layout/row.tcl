@@ -75,15 +75,21 @@ proc row::strap {x y0 y1} {
 }
 
 proc row::ring {x1 y1 x2 y2} {
+    variable tap
+    foreach {a b d e} [list $x1 $y1 $x2 [expr {$y1 + $tap}] $x1 [expr {$y2 - $tap}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $tap}] $y2 [expr {$x2 - $tap}] $y1 $x2 $y2] {
+        band $a $b $d $e
+    }
+}
+
+# One substrate tie: pSD diffusion with contacts under Metal1
+proc row::band {x1 y1 x2 y2} {
     variable tap ; variable tap_cont
     set c [expr {($tap - $tap_cont) / 2}]
     set m [expr {$c - $elt::m1_end}]
-    foreach {a b d e} [list $x1 $y1 $x2 [expr {$y1 + $tap}] $x1 [expr {$y2 - $tap}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $tap}] $y2 [expr {$x2 - $tap}] $y1 $x2 $y2] {
-        elt::rect psd $a $b $d $e
-        elt::rect psc [expr {$a + $c}] [expr {$b + $c}] [expr {$d - $c}] [expr {$e - $c}]
-        elt::rect m1 [expr {$a + $m}] [expr {$b + $m}] [expr {$d - $m}] [expr {$e - $m}]
-    }
+    elt::rect psd $x1 $y1 $x2 $y2
+    elt::rect psc [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}]
+    elt::rect m1 [expr {$x1 + $m}] [expr {$y1 + $m}] [expr {$x2 - $m}] [expr {$y2 - $m}]
 }
 
 # Magic's label command refuses a namespace-qualified call, so it runs at

@@ -63,3 +63,61 @@ def test_nmos_without_elt_comment_refused(tmp_path):
 def test_strap_spacing(tmp_path, straps, passes):
     done = tcl(f"block::check_straps [list {straps}]\nputs ok\n", tmp_path)
     assert (done.returncode == 0) == passes, done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Resistor segments
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("length, count", [(196, 7), (48, 3), (51, 3), (85, 5), (0.5, 1), (30, 1)])
+def test_segments_odd_and_short(tmp_path, length, count):
+    done = tcl(f"puts [block::segments XR {length}]\n", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert int(done.stdout) == count
+
+
+def test_segments_impossible_length_fails(tmp_path):
+    # 40.96 um is 2^13 grid steps: no odd count but 1 divides it
+    done = tcl("block::segments XR 40.96\n", tmp_path)
+    assert done.returncode != 0 and "no odd number" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Plan entries: units and dummies
+# ----------------------------------------------------------------------------
+DEVICES = """\
+set devices [dict create \\
+    XMP  {pmos {D G S B} {60 3.5}} \\
+    XMN  {elt {D G S VSS} {3.25 0.5 0 inner}} \\
+    XR   {rppd {S VSS VSS} {0.5 48}}]
+"""
+
+
+def instances(tmp_path, order):
+    return tcl(DEVICES + f"foreach item [block::instances $devices {{{order}}}] {{ puts $item }}\n", tmp_path)
+
+
+def test_units_and_dummies(tmp_path):
+    done = instances(tmp_path, """
+        DP {dummy XMP.1 net VDDA}  XMP.1 {G up}  XMP.2 {G up}  XMP.3 {G up}  XMP.4 {G up}
+        DN {dummy XMN net VSS}  XMN {D up}  XR {R1 up}""")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == "DP pmos {VDDA VDDA VDDA VDDA} {15.0 3.5} {dummy XMP.1 net VDDA}"
+    assert lines[1] == "XMP.1 pmos {D G S B} {15.0 3.5} {G up}"
+    assert lines[5] == "DN elt {VSS VSS VSS VSS} {3.25 0.5 0 inner} {dummy XMN net VSS}"
+    assert lines[7] == "XR rppd {S VSS VSS} {0.5 48} {R1 up}"
+
+
+@pytest.mark.parametrize("order, message", [
+    ("XMP {} XMN {}", "does not draw XR"),
+    ("XMP.1 {} XMP.3 {} XMN {} XR {}", "no XMP.2"),
+    ("XMP {} XMP.1 {} XMN {} XR {}", "both whole and in units"),
+    ("XMP {} XMN.1 {} XMN.2 {} XR {}", "only a PMOS"),
+    ("XMP {} XMN {} XR {} DX {dummy XQ net VSS}", "which the plan does not draw"),
+    ("XMP {} XMN {} XR {} DX {dummy XR net VSS}", "only ELT and PMOS dummies"),
+    ("XMP {} XMN {} XR {} XQ {}", "names no device"),
+    ("XMP.1 {} XMP.2 {} XMP.3 {} XMP.4 {} XMP.5 {} XMP.6 {} XMP.7 {} XMN {} XR {}", "off the 5 nm grid"),
+])
+def test_bad_plan_fails(tmp_path, order, message):
+    done = instances(tmp_path, order)
+    assert done.returncode != 0 and message in done.stderr, done.stderr

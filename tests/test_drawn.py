@@ -62,6 +62,24 @@ def test_ring_measured(tmp_path):
     assert len(rings) == 1
     ring = rings[0]
     assert (ring.a, ring.l, ring.c) == (2.0, 0.13, 0.0)
+    # inner 2 x 2; source 3.04^2 - 2.26^2 less the 0.3 x 0.39 gate exit;
+    # its outer edge 4 x 3.04 less the exit's 0.3
+    assert ring.junctions == pytest.approx((4.0, 4.017, 8.0, 11.86), abs=1e-6)
+
+
+def test_shared_source_fails(tmp_path):
+    import klayout.db as db
+    gds = ring_gds(tmp_path / "cell.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("cell")
+    # a second ring whose source diffusion abuts the first one's
+    shift = db.DCplxTrans(3.04, 0).to_itrans(layout.dbu)
+    for layer in (layout.layer(1, 0), layout.layer(5, 0)):
+        top.shapes(layer).insert(db.Region(top.shapes(layer)).transformed(shift))
+    layout.write(str(gds))
+    with pytest.raises(drawn.DrawnError, match="shares its source diffusion"):
+        drawn.read_rings(gds, "cell")
 
 
 def test_known_widths(tmp_path):
@@ -83,6 +101,7 @@ def test_ext_units():
     assert (device.w, device.l) == (pytest.approx(8.35), pytest.approx(0.13))
     assert (device.x, device.y) == (pytest.approx(5.0), pytest.approx(-1.13))
     assert device.gate == "PG1" and device.channel == frozenset({"AP", "INP"})
+    assert device.body == "VSS" and device.inner == "INP"
 
 
 # ----------------------------------------------------------------------------
@@ -153,6 +172,137 @@ def test_width_beyond_tolerance_fails(tmp_path):
     assert drawn.main(["widths", str(gds), str(ext), str(schematic)]) == 1
     ext.write_text(EXT)
     assert drawn.main(["widths", str(gds), str(ext), str(schematic)]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Project's extraction
+# ----------------------------------------------------------------------------
+# Magic's netlist of the ring above, its ports in another order than the
+# schematic's, with a zero capacitor, a floating piece of metal and Magic's
+# inline comment.
+MAGIC = """\
+* NGSPICE file created from cell.ext - technology: ihp-sg13g2
+
+.subckt cell VSS PG1 AP INP
+X0 INP PG1 AP VSS sg13_lv_nmos ad=4p pd=8u as=4.017p ps=21.38u w=8.35u l=0.13u
+C0 AP PG1 1.5f
+C1 INP AP 0
+C2 AP a_10_20# 0.25f
+C3 AP VSS 0.002p $ **FLOATING
+.ends
+"""
+
+
+def own(tmp_path, magic=MAGIC, ext=EXT):
+    rings = drawn.read_rings(ring_gds(tmp_path / "cell.gds"), "cell")
+    return drawn.own_extraction(magic, drawn.read_ext(ext), rings, SCHEMATIC, "cell")
+
+
+def device_line(text):
+    lines = [line.split() for line in text.splitlines() if "sg13_lv_nmos" in line]
+    assert len(lines) == 1
+    return lines[0][1:5], dict(word.split("=") for word in lines[0][6:])
+
+
+def test_own_extraction_sizes_elt_from_ring(tmp_path):
+    text, summary = own(tmp_path)
+    nodes, values = device_line(text)
+    assert nodes == ["INP", "PG1", "AP", "VSS"]
+    # Giraldo's W of a = 2, l = 0.13, not Magic's 8.35 um mean edge
+    assert values["w"] == "8.2366u" and values["l"] == "0.13u"
+    assert (values["ad"], values["as"], values["pd"], values["ps"]) == ("4.0000p", "4.0170p", "8.0000u", "11.8600u")
+    assert "ps 21.38 -> 11.86" in summary[1] and "w 8.35 -> 8.2366" in summary[1]
+
+
+def test_own_extraction_ports_and_wiring(tmp_path):
+    text, summary = own(tmp_path)
+    lines = text.splitlines()
+    assert ".subckt cell INP AP PG1 VSS" in lines
+    assert lines[-1] == ".ends cell"
+    caps = {tuple(line.split()[1:]) for line in lines if line.startswith("Cw")}
+    assert caps == {("AP", "PG1", "1.5e-15"), ("AP", "a_10_20#", "2.5e-16"), ("AP", "VSS", "2e-15")}
+    assert "Rfloat0 a_10_20# 0 1e+15" in lines
+    assert "3.8 fF" in summary[0]
+
+
+def test_own_extraction_inner_drain_first(tmp_path):
+    # Magic wrote the source ring first; the inner diffusion still takes ad and pd
+    swapped = MAGIC.replace("X0 INP PG1 AP VSS sg13_lv_nmos ad=4p pd=8u as=4.017p ps=21.38u",
+                            "X0 AP PG1 INP VSS sg13_lv_nmos ad=4.017p pd=21.38u as=4p ps=8u")
+    nodes, values = device_line(own(tmp_path, swapped)[0])
+    assert nodes == ["INP", "PG1", "AP", "VSS"]
+    assert (values["ad"], values["ps"]) == ("4.0000p", "11.8600u")
+
+
+@pytest.mark.parametrize("magic, match", [
+    (MAGIC.replace(".subckt cell VSS PG1 AP INP", ".subckt cell VSS PG1 AP"), "ports"),
+    (MAGIC.replace(".ends\n", ""), "no .ends"),
+    (MAGIC.replace(".subckt cell", ".subckt other"), "one .subckt cell"),
+    (MAGIC.replace("C0 AP PG1 1.5f", "C0 AP PG1 1.5x"), "capacitance"),
+    (MAGIC.replace("C0 AP PG1 1.5f", "C0 AP PG1 -1.5f"), "negative"),
+    (MAGIC.replace("C0 AP PG1 1.5f", "R0 AP PG1 15"), "unexpected"),
+    (MAGIC.replace("w=8.35u", "w=9.2u"), "not those of its .ext"),
+    (MAGIC.replace("X0 INP PG1 AP VSS sg13_lv_nmos", "X0 INP PG1 AP sg13_lv_nmos"), "garbled device"),
+    (MAGIC.replace(" ps=21.38u", ""), "garbled ps"),
+    (MAGIC + "X1 INP PG1 AP VSS sg13_lv_nmos ad=4p pd=8u as=4.017p ps=21.38u w=8.35u l=0.13u\n", "outside"),
+])
+def test_garbled_magic_netlist_fails(tmp_path, magic, match):
+    with pytest.raises(drawn.DrawnError, match=match):
+        own(tmp_path, magic)
+
+
+def test_own_extraction_unclear_inner_fails(tmp_path):
+    with pytest.raises(drawn.DrawnError, match="inner diffusion"):
+        own(tmp_path, ext=EXT.replace('"INP" 1600', '"INP" 1904'))
+
+
+def test_extracted_command(tmp_path):
+    gds = ring_gds(tmp_path / "cell.gds")
+    files = {name: tmp_path / name for name in ("cell.ext", "magic.spice", "schematic.spice")}
+    for (name, path), text in zip(files.items(), (EXT, MAGIC, SCHEMATIC)):
+        path.write_text(text)
+    out = tmp_path / "cell.extracted.spice"
+    args = ["extracted", str(gds), *map(str, files.values()), str(out)]
+    assert drawn.main(args) == 0
+    assert "w=8.2366u" in out.read_text()
+    out.unlink()
+    files["magic.spice"].write_text(MAGIC.replace("1.5f", "1.5q"))
+    assert drawn.main(args) == 2
+    assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Shorted dummies
+# ----------------------------------------------------------------------------
+DUMMY_EXT = EXT.replace('l=26 w=1670 "VSS" "PG1" 60 0 "AP" 1904 160680,4276 "INP" 1600 160000,1600',
+                        'l=60 w=1892 "VSS" "VSS" 60 0 "VSS" 0 0 "VSS" 6076 245616,7360')
+
+
+def test_dummy_length_not_judged(tmp_path):
+    rings = drawn.read_rings(ring_gds(tmp_path / "cell.gds"), "cell")
+    rows = drawn.widths(rings, drawn.read_ext(DUMMY_EXT))
+    assert rows[0].name == "dummy" and rows[0].extracted.dummy
+
+
+def test_dummy_rewritten_from_ring(tmp_path):
+    magic = MAGIC.replace("X0 INP PG1 AP VSS sg13_lv_nmos ad=4p pd=8u as=4.017p ps=21.38u w=8.35u l=0.13u",
+                          "X0 VSS VSS VSS VSS sg13_lv_nmos ad=6.1404p pd=36.8u as=0.40615n ps=3.01606m w=9.46u l=0.3u")
+    nodes, values = device_line(own(tmp_path, magic, DUMMY_EXT)[0])
+    assert nodes == ["VSS"] * 4
+    assert (values["w"], values["l"], values["as"], values["ps"]) == ("8.2366u", "0.13u", "4.0170p", "11.8600u")
+
+
+def test_shorted_dummies_dropped():
+    text, count = drawn.without_dummies(
+        "* x\n.subckt c A B VSS\nX0 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u\n"
+        "X1 A B A VSS sg13_lv_nmos w=1u l=1u\nX2 VDD VDD VDD VDD sg13_lv_pmos w=1u l=1u\n.ends\n")
+    assert count == 2
+    assert "X1 A B A VSS" in text and "X0" not in text and "X2" not in text
+
+
+def test_continued_line_refused():
+    with pytest.raises(drawn.DrawnError, match="continued"):
+        drawn.without_dummies("X0 A B C D sg13_lv_nmos\n+ w=1u l=1u\n")
 
 
 # ----------------------------------------------------------------------------
