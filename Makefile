@@ -20,10 +20,10 @@ deps:
 test: deps seq
 	python3 -m pytest -q tests
 
-bench: deps seq
+bench: deps seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: seq
+signoff: seq layout
 	signoff run $(CONFIG)
 
 lock:

@@ -3,14 +3,17 @@
 * ----------------------------------------------------------------------------
 * Each Cpf swaps between (INP, OUTP) and (INN, OUTN) in step with the input
 * chopper, so it returns Cpf (G - 1) Vd to the input side that Cin draws
-* Cin Vd from. Cpf = 0.9 Cfb returns about 90 % of that charge. Both phases
+* Cin Vd from. Cpf is drawn as Cfb's twin, so their ratio holds over the
+* corners, and returns about 95 % of that charge. The rest, with the
+* electrode's 2.4 ms, sets how long the output still moves after wake-up.
+* A Cpf of 257 fF overshot and made the input impedance negative. Both phases
 * are low in HOLD, so the loop is off until release.
 
 .subckt pfl OUTP OUTN INP INN PG1 PG2 HOLD VCM VSS
 
-* positive-feedback capacitors, 218 fF
-XCPF1  CA1  CB1  cap_cmim w=12.0u l=12.0u
-XCPF2  CA2  CB2  cap_cmim w=12.0u l=12.0u
+* positive-feedback capacitors, 240 fF
+XCPF1  CA1  CB1  cap_cmim w=12.65u l=12.65u
+XCPF2  CA2  CB2  cap_cmim w=12.65u l=12.65u
 
 * Cpf1 input side
 * elt a=2 l=0.13 c=0 form=ps  inputs near VCM
