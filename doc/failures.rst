@@ -38,7 +38,9 @@ ff_hot is still 12 mV high (open).
 ---------------------------
 The NMOS cascodes have a gain booster, and A0 is 83.8 dB at tt and 82.8 dB at
 ss_cold, but 78.3 dB at ff_hot, where the fold sinks keep only 80 to 100 mV of
-drain voltage. Raising the fold nodes costs swing at ss_cold. Open, listed.
+drain voltage. Raising the fold nodes costs swing at ss_cold. The 78.3 dB was
+the gain above the boosters' bandwidth. Item 27 sets the fold nodes from a
+reference, which gives the sinks 148 mV at ff_hot.
 
 6. Input gate current against the pseudo-resistors
 --------------------------------------------------
@@ -259,3 +261,34 @@ Magic writes both resistors as PolyRes under pSD, without nSD or EXTBlock,
 so nothing in the GDS tells them apart, and ``layout/implants.py`` would
 have put nSD over the OTA's rppd. Each cell's script now lists the model and
 box of every resistor it draws, and the implants follow that list.
+
+27. Cascode sources starved at ss_cold
+--------------------------------------
+The NMOS gain boosters held their cascode sources at their own Vgs above a
+fixed rhigh drop, 0.21 V at ff_hot and 0.36 V at ss_cold, while the fold
+sinks need about 0.12 V above their sources at every corner. At ss_cold the
+cascode kept 63 mV at zero input, the held-phase A0 was 73.6 dB, and the gain
+at +5 mV was 2.5 % below that at 1 mV (design review finding R4). An NMOS
+booster cannot hold 0.2 V there, because its Vgs alone is 0.21 V. The
+boosters are now PMOS on one tail with a replica, whose gate sits at a
+reference of PTAT current in rppd and whose drain current sets the boosters'
+loads. The cascode sources settle at the reference, 0.175 V at ss_cold,
+0.203 V at tt and 0.249 V at ff_hot, and the sinks keep 113 to 148 mV.
+
+28. Booster gain held by ELT loads
+----------------------------------
+The first PMOS boosters had plain ELT mirror loads. At 0.3 V of drain
+voltage an ELT's Early voltage is about 1 V, which held the booster gain near
+15 and the held-phase A0 at 80.7 dB at ss_cold. The mirror's diode, a =
+6.5 um and l = 1 um, also sat at 8 mV at ff_hot (item 2), so the loads took
+far more than the replica's current and the cascode sources fell 97 mV below
+the reference. The loads are now cascoded, with the sink unit as the lower
+device. The booster gain is 61 to 115 over the corners, A0 is 94.5 dB at
+ss_cold, and the cascode sources lie within 9 mV of the reference.
+
+29. Resistor segments longer than the row
+-----------------------------------------
+XRRF, 756 um long, was drawn as 25 segments of 30.24 um, over the 30 um
+limit, which made the OTA's row 2 um taller. Tcl divided the whole number
+756 by 25 as integers, to 30. ``layout/block.tcl`` now divides as a double,
+and XRRF is drawn as 27 segments of 28 um.

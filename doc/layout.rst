@@ -119,18 +119,19 @@ targets of section 3.
      - match
      - +7.8 %
    * - ota
-     - 23 and 2 dummies, a = 3.25, l = 0.5, inner; a = 6.5, l = 1, inner;
+     - 27 and 2 dummies, a = 3.25, l = 0.5, inner; a = 6.5, l = 1, inner;
        a = 2, l = 0.13, ps
-     - 455.3 x 45.0
-     - 300 Gat.f
-     - 25 Gat.f
+     - 543.8 x 46.6
+     - 348 Gat.f
+     - 29 Gat.f
      - match
      - +1.4 to +9.4 %
 
 Gat.f forbids bent gates, and a ring gate is bent by construction (failures
 item 18). No other rule of either deck is broken. The CMFB covers 2,971 um2
-and the OTA 20,488 um2. The OTA's row holds 34 PMOS, 25 ELTs and 39
-resistor segments; its height is set by XRTOP's seven segments of 28 um.
+and the OTA 25,342 um2. The OTA's row holds 37 PMOS, 29 ELTs and 61
+resistor segments; its height is set by the segments of 28 um of XRTOP and
+XRRF.
 The RRL, PFL, capnet, bias, power and clkgen are not drawn.
 
 3. Checks

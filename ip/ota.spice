@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * PMOS input pair, NMOS fold sinks with rppd degeneration, PMOS top sources
 * driven by VCTRL, output chopper at both cascode sources. Currents at tt:
-* tail 4 uA, cascode branches 1 uA each, bias and boosters 1.5 uA.
+* tail 4 uA, cascode branches 1 uA each, bias 1 uA, boosters and their
+* reference 1.25 uA.
 
 .subckt ota GP GN OUTP OUTN VCTRL XP XN IBOTA PH1 PH1B PH2 PH2B HOLD VDDA VSS
 
@@ -22,9 +23,6 @@ XMPT4   TAIL             IBOTA   VDDA   VDDA  sg13_lv_pmos w=16u  l=4u   ad=5.44
 * sources and shifts the output common mode.
 XMPB    REPLICA_FEED     IBOTA   VDDA   VDDA  sg13_lv_pmos w=8u   l=4u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
 XMPD    SINK_GATE        SINK_GATE REPLICA_FEED VDDA sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* booster loads, 0.25 uA each
-XMPLP   CASCODE_GATE_P   IBOTA   VDDA   VDDA  sg13_lv_pmos w=4u   l=4u   ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMPLN   CASCODE_GATE_N   IBOTA   VDDA   VDDA  sg13_lv_pmos w=4u   l=4u   ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -109,15 +107,44 @@ XMNC4 XN PH2 NCASCODE_N VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p
 XMNCP OUTP CASCODE_GATE_P NCASCODE_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
 * elt a=6.5 l=1 c=0 form=inner
 XMNCN OUTN CASCODE_GATE_N NCASCODE_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
-* Gain boosters regulate the cascode sources. An ELT cascode alone has gm ro
-* of about 30 in weak inversion, too little for 80 dB. The shared source
-* node lifts the fold nodes clear of the sinks and is a virtual ground for
-* the signal.
-* elt a=3.25 l=0.5 c=0 form=inner  booster
-XMNGP CASCODE_GATE_P NCASCODE_P BOOST_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+
+* ----------------------------------------------------------------------------
+* Gain boosters
+* ----------------------------------------------------------------------------
+* An ELT cascode alone has gm ro of about 30 in weak inversion, too little
+* for 80 dB, so a booster regulates each cascode source. The boosters are
+* PMOS, so that the cascode sources can sit at the sinks' need of about
+* 0.2 V, which lies below an NMOS booster's Vgs at ss_cold. XMPGR is their
+* replica with its gate at CASCODE_REFERENCE. Its drain current sets the
+* boosters' loads, so all three share BOOST_SOURCE at one current density
+* and the cascode sources settle at the reference at every corner.
+* tail, three units of 0.25 uA
+XMPBT   BOOST_SOURCE     IBOTA   VDDA   VDDA  sg13_lv_pmos w=12u  l=4u   ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
+* Well on BOOST_SOURCE, no body effect. Vsg of 0.34 to 0.44 V leaves over
+* 0.2 V across each booster and the tail; small gate on the fold node.
+XMPGP   CASCODE_GATE_P   NCASCODE_P BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPGN   CASCODE_GATE_N   NCASCODE_N BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPGR   BOOST_REPLICA    CASCODE_REFERENCE BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The loads are cascoded, because a single ELT's Early voltage of about 1 V
+* held the booster gain near 15. The cascodes hold the mirror's lower
+* devices at equal drain voltage, which a plain diode loses at ff_hot.
+* elt a=6.5 l=1 c=0 form=inner  load mirror cascode, the main cascode's unit
+XMNLRC BOOST_REPLICA BOOST_REPLICA BOOST_MIRROR VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+* elt a=3.25 l=0.5 c=0 form=inner  load mirror diode, the sink unit
+XMNLR BOOST_MIRROR BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+* elt a=6.5 l=1 c=0 form=inner  booster loads
+XMNLPC CASCODE_GATE_P BOOST_REPLICA LOAD_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNGN CASCODE_GATE_N NCASCODE_N BOOST_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
-XRG     BOOST_SOURCE     VSS         VSS      rhigh w=0.5u l=85u
+XMNLP LOAD_P BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+* elt a=6.5 l=1 c=0 form=inner
+XMNLNC CASCODE_GATE_N BOOST_REPLICA LOAD_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+* elt a=3.25 l=0.5 c=0 form=inner
+XMNLN LOAD_N BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+* Reference, 0.5 uA of the PTAT bias in rppd, 0.20 V at tt. It tracks the
+* sink degeneration drop, and the sinks' saturation voltage with
+* temperature. 27 segments of 28 um, the row's height.
+XMPRF   CASCODE_REFERENCE IBOTA  VDDA   VDDA  sg13_lv_pmos w=8u   l=4u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
+XRRF    CASCODE_REFERENCE VSS    VSS          rppd w=0.5u l=756u
 
 * ----------------------------------------------------------------------------
 * PMOS top sources, chopper and cascodes

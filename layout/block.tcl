@@ -134,12 +134,13 @@ proc block::draw_pmos {name nodes sizes plan x} {
 }
 
 # The number of equal segments of a resistor: the fewest, and odd, that are
-# at most block::segment long and on the 5 nm grid.
+# at most block::segment long and on the 5 nm grid. The length is made a
+# double, because Tcl divides a whole number of um as an integer.
 proc block::segments {name l} {
     variable segment
     set units [expr {round($l / $elt::grid)}]
     for {set n 1} {$n <= 99} {incr n 2} {
-        if {$units % $n == 0 && $l / $n <= $segment + 1e-9} { return $n }
+        if {$units % $n == 0 && double($l) / $n <= $segment + 1e-9} { return $n }
     }
     error "block: $name: no odd number of equal segments of at most $segment um makes $l um"
 }

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 # One row, left to right: the bias mirror, the input pair, the fold sinks
 # with their degeneration, the sink replica and the PMOS cascode bias, the
-# NMOS chopper, cascodes and boosters, and the PMOS top sources, chopper and
-# cascodes. Every size comes from ip/ota.spice.
+# cascode reference and the gain boosters with their loads, the NMOS
+# chopper and cascodes, and the PMOS top sources, chopper and cascodes.
+# Every size comes from ip/ota.spice.
 #
 # The input pair is drawn in four units a device, interleaved ABBA BAAB,
 # and the twelve fold sinks ABBA ABBA ABBA, so that each pair shares one
@@ -14,11 +15,13 @@
 #
 # ELT gates and sources of the sinks and chopper lie in the bottom channel,
 # drains in the top one. The PMOS have their gate contact at the bottom and
-# send drain and source up, but for XMPCR, the diode of the cascode gate.
-# CASCODE_GATE_P, CASCODE_GATE_N and CASCODE_P_GATE drive gates below and
-# leave drains above, so they are the nets with buses in both channels. A
-# substrate strip under the row keeps every ELT within LU.b's 20 um of a
-# tie, which the ring alone would not below a deep bottom channel.
+# send drain and source up, but for XMPCR, the diode of the cascode gate,
+# and XMPGR, the booster replica. CASCODE_GATE_P, CASCODE_GATE_N and
+# CASCODE_P_GATE drive gates below and leave drains above, and
+# BOOST_SOURCE leaves XMPGR below, so they are the nets with buses in both
+# channels. A substrate strip under the row keeps every ELT within LU.b's
+# 20 um of a tie, which the ring alone would not below a deep bottom
+# channel.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -74,13 +77,22 @@ dict set plan XRB {R1 up R2 down}
 dict set plan XRTOP {R1 up R2 down}
 dict set plan XMPCR {G up D up S down B up}
 
-# booster loads, NMOS chopper, cascodes and boosters, hold switch
-dict set plan XMPLP $pmos_down
-dict set plan XMPLN $pmos_down
+# cascode reference, gain boosters and their cascoded loads
+dict set plan XMPRF $pmos_down
+dict set plan XRRF {R1 up R2 down}
+dict set plan XMPBT $pmos_down
+dict set plan XMPGR {G up D down S down B down}
+dict set plan XMPGP $pmos_down
+dict set plan XMPGN $pmos_down
+dict set plan XMNLRC {D down G down S down}
+dict set plan XMNLR {D down G down S down}
+foreach side {P N} {
+    dict set plan XMNL${side}C {D up G down S up}
+    dict set plan XMNL${side} {D up G down S down}
+}
+
+# NMOS chopper and cascodes, hold switch
 foreach name {XMNC1 XMNC2 XMNC3 XMNC4 XMNCP XMNCN} { dict set plan $name $elt_switch }
-dict set plan XMNGP {D up G down S up}
-dict set plan XMNGN {D up G down S up}
-dict set plan XRG {R1 up R2 down}
 dict set plan XMNH {D up G down S up}
 
 # PMOS top sources, chopper and cascodes
