@@ -139,3 +139,95 @@ The case below was raised against the plan after the first review.
      - ``wakeup``, which starts in power-down, so AP and AN start from
        0 V and the clamp must charge them
      - fixed; wakeup at tt met
+
+3. Review of the first landing
+------------------------------
+
+The first landing was reviewed from the netlists, the waveforms and the logs
+of a sign-off run, with a few runs of the review's own. The table below
+holds each finding with its fix, the run that covers it and its status.
+Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 29 20 16
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Whole-macro transients stopped at clock edges with 'timestep too
+       small, cause unrecorded' (12 runs of the sign-off).
+     - Traced on the start bench at tt (``doc/failures.rst`` item 8). The
+       stop stays with the gate-current model off and with no digital
+       event at the edge, and goes with a maximum step of 1 us or 50 ns.
+       Every transient deck limits the step to 50 ns.
+     - every transient row of ``signoff run`` at every corner and sample
+     - @@R1@@
+   * - R2
+     - Gate-at-VSS pseudo-resistors spread from 4.6 MOhm to 0.44 GOhm, so
+       noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
+     - @@R2FIX@@
+     - ``noise_10k``, ``gp_shift``; noise bench group table
+     - @@R2@@
+   * - R3
+     - RRL integrator with a DC gain of about 2, so offset reaches 278 uV
+       and ripple 529 mVpp, and pm_rrl has no crossing.
+     - @@R3FIX@@
+     - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
+     - @@R3@@
+   * - R4
+     - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
+       gain at +5 mV is 2.5 % low.
+     - PMOS gain boosters on a replica that holds the cascode sources at a
+       PTAT reference near 0.2 V (``doc/failures.rst`` items 27 and 28).
+       The cascode has 292 mV at ss_cold at zero input.
+     - new row ``gain_range`` (+5 to +4 mV, wake bench), ``a0``
+     - @@R4@@
+   * - R5
+     - At ss_cold the output still falls 0.11 mV a period at the end of the
+       wake deck, so settling taken from the last two periods is early.
+     - The wake measurement fails when the output moves more than 0.1 mV
+       over its last five periods. Cpf is now Cfb's twin, which raised the
+       input impedance from 75 to 140 MOhm at tt (wake bench).
+     - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
+       ``doc/failures.rst`` item 30
+     - @@R5@@
+   * - R6
+     - Power-down current counted from VDD alone; the PFL's VCM clamps leak
+       7.8 nA at ff_hot.
+     - The supply bench sums VDD, VCM, PD and CLK. The PFL's output-side
+       clamps are stacks of three ELTs.
+     - ``i_pd`` at ff_hot
+     - @@R6@@
+   * - R7
+     - The swapped Cfb and Cpf pull the outputs by about 76 mVpp at each
+       chopper edge at +5 mV, unseen at zero input.
+     - Printed as the stretch row ``glitch_range`` from the wake bench at
+       +5 mV. Not yet reduced.
+     - ``glitch_range`` (stretch)
+     - @@R7@@
+   * - R8
+     - Start-up 350 us at ss_cold; A0 72.2 dB at ss_cold, and 78.3 dB in a
+       block run against 116.5 dB in the sign-off bench at ff_hot.
+     - The held-phase gain at ff_hot is 79.5 dB from 300 Hz to 2 kHz and
+       rises below 100 Hz to 123 dB, a doublet of the gain boosters, so
+       the block run read the plateau and the bench the boosted DC gain.
+       The cascode fix of R4 raised a0 at ss_cold. @@R8FIX@@
+     - ``a0``, ``startup``
+     - @@R8@@
+   * - R9
+     - The stab bench repeats the wiring of riegel_analog and could drift
+       from it.
+     - ``tests/test_stab_wiring.py`` compares every instance, net and wire
+       load of the bench with ``ip/riegel.spice``.
+     - pytest
+     - fixed
+   * - R10
+     - ``make test`` stopped with 'No module named pytest' on a fresh
+       machine.
+     - ``make test`` and ``make bench`` install ``requirements.txt`` first.
+     - ``.ci/run`` with an empty HOME
+     - fixed
