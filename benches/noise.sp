@@ -7,6 +7,9 @@ riegel noise bench: held-phase .noise estimate of the macro
 * (phase 2). The sequencer's outputs are held at their settled levels (HOLD
 * low, READY high), so the amplifier runs closed loop. The electrode
 * resistors are noiseless, because their noise is the electrode's own.
+* A second .noise at 10 kHz alone writes every device's contribution for the
+* group table that riegel.post prints. ngspice's log notes each operating
+* point that only its transient fallback found, and riegel.post counts them.
 .include $ROOT/ip/riegel.spice
 
 VDD    VDD   0     {vdd}
@@ -40,36 +43,48 @@ CLC    CKSEQ 0     20f
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
 
 * phase 1, CLK held high
 op
 let shift_p = abs(v(xdut.gp) - v(xdut.vcmi))
 let shift_n = abs(v(xdut.gn) - v(xdut.vcmi))
+set phase1_op = $curplot
 noise v(OUTP,OUTN) VDIFF dec 20 0.1 200k
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise_phase1.txt inoise
+noise v(OUTP,OUTN) VDIFF lin 1 10k 10k 1
+write noise_groups_phase1.raw
 
 * phase 2, CLK held low
 alter VCLK dc = 0
 op
 let shift_p = abs(v(xdut.gp) - v(xdut.vcmi))
 let shift_n = abs(v(xdut.gn) - v(xdut.vcmi))
+set phase2_op = $curplot
 noise v(OUTP,OUTN) VDIFF dec 20 0.1 200k
-setplot noise3
+setplot noise4
 let inoise = inoise_spectrum
 wrdata noise_phase2.txt inoise
+noise v(OUTP,OUTN) VDIFF lin 1 10k 10k 1
+write noise_groups_phase2.raw
 
-* worst shift of both inputs in both phases
-let worst = op1.shift_p
-if op1.shift_n > worst
-  let worst = op1.shift_n
+* worst shift of both inputs in both phases; the 10 kHz .noise takes a plot
+* number, so the operating-point plots are found by the names kept above
+let shift_p1 = {$phase1_op}.shift_p
+let shift_n1 = {$phase1_op}.shift_n
+let shift_p2 = {$phase2_op}.shift_p
+let shift_n2 = {$phase2_op}.shift_n
+let worst = shift_p1
+if shift_n1 > worst
+  let worst = shift_n1
 end
-if op2.shift_p > worst
-  let worst = op2.shift_p
+if shift_p2 > worst
+  let worst = shift_p2
 end
-if op2.shift_n > worst
-  let worst = op2.shift_n
+if shift_n2 > worst
+  let worst = shift_n2
 end
 let gp_shift_mv = worst * 1000
 echo "gp_shift_mv = $&gp_shift_mv"

@@ -32,9 +32,9 @@ RRDY   RDYS  READY_SEQ 10k
 * blocks
 XPOWER PD BIAS_OK HOLD_SEQ READY_SEQ VDDA VDDD RSTN HOLD READY VDD 0  power
 XCLK   CLK HOLD PH1 PH1B PH2 PH2B PG1 PG2 CKSEQ VDDD 0                 clkgen
-XBIAS  VCMI BIAS_OK IBOTA IBCM IBRRL VDDA 0                           bias
+XBIAS  VCMI PSEUDO_GATE BIAS_OK IBOTA IBCM IBRRL VDDA 0               bias
 XCHIN  INP INN AP AN PG1 PG2 HOLD VCM 0                               chop_in
-XCAP   AP AN GP GN FP FN VCMI HOLD 0                                  capnet
+XCAP   AP AN GP GN FP FN VCMI PSEUDO_GATE HOLD 0                      capnet
 XOTA   GP GN OTP OTN VCTRL XP XN IBOTA PH1 PH1B PH2 PH2B HOLD VDDA 0  ota
 XCHFB  OUTP OUTN FP FN PH1 PH2 0                                      chop_fb
 XPFL   OUTP OUTN INP INN PG1 PG2 HOLD VCM 0                           pfl

@@ -69,12 +69,14 @@ status in this landing. Rows named in the last column are rows of
      - Gate current without a DC path shifts GP and leaves RRL nodes dead in
        held runs.
      - risks ss_cold rows
-     - PMOS pseudo-resistors in weak inversion to VCMI, and RRL sense nodes
-       with PMOS pseudo-resistors to a reference. A gate bias that keeps the
-       capnet pseudo-resistors near 40 MOhm over corners is still to come
-       (failures items 6 and 15).
+     - PMOS pseudo-resistors in weak inversion to VCMI, their gate from a
+       replica in bias at 0.25 uA (280 to 350 MOhm), an input pair of
+       10 um fingers with 9 to 47 pA of gate current, and RRL sense nodes
+       with PMOS pseudo-resistors to a reference (failures items 6, 15, 19).
      - ``gp_shift`` (noise bench operating point)
-     - met at tt and ff_hot, 125 mV at ss_cold; pending
+     - 2.8 mV at tt and -12.7 mV at ff_hot from true operating points; the
+       bench's transient operating points read 117, 20 and 218 mV
+       (failures item 20); pending
    * - 7
      - RRL integrator offset sets a ripple floor.
      - risks ripple
@@ -108,8 +110,12 @@ status in this landing. Rows named in the last column are rows of
      - 1/f noise left out of the noise budget at 10 kHz.
      - risks noise_10k
      - Budget carries each device's 1/f at 10 kHz.
-     - noise bench
-     - 198 nV/rtHz at tt; group table not yet printed; pending
+     - noise bench, which prints each device group's share of the noise
+       power at 10 kHz
+     - 57.3, 57.0 and 66.2 nV/rtHz at tt, ss_cold and ff_hot from
+       transient operating points, 59.6 and 69.9 at tt and ff_hot from true
+       ones; input-pair 1/f is 21 % of the power at tt; pending on
+       failures item 20
    * - 12
      - CPU time of waiting out the electrode.
      - risks CI time

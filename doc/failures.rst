@@ -46,9 +46,9 @@ The PSP model gives the 210 um2 input devices 0.1 nA of gate current at tt
 and 0.2 nA at ff_hot, ten times the design review's estimate. A pseudo-
 resistor that carries ten times that current with 20 mV of drop is a few
 megohm, whose current noise on 10 pF alone exceeds the 80 nV/rtHz limit at
-10 kHz. The pseudo-resistors are PMOS in weak inversion with the gate at VSS,
-whose conductance rises at ff_hot with the gate current. The balance of input
-area, 1/f noise and gate current is open.
+10 kHz. The input pair is now sixteen 10 um fingers of L = 1 um (160 um2 a
+device), whose net gate current is 9 pA at tt and 47 pA at ff_hot (item 19),
+and the pseudo-resistors are biased from a replica (item 15).
 
 7. Sequencer without a reset in transients from an operating point
 ------------------------------------------------------------------
@@ -129,9 +129,12 @@ The OTA with ideal switches gave 57 nV/rtHz at 10 kHz, but the held-phase
 puts 84 % of the output noise power in the two capnet pseudo-resistors. They
 were sized for a source at 0.3 V, but VCMI sits at 0.52 V at tt (0.33 V at
 ss_cold, 0.72 V at ff_hot), and with the gate at VSS the device has 4.6 MOhm
-at tt instead of 77 MOhm. The pseudo-resistor gate needs a bias that tracks
-VCMI, so that the resistance stays near 40 MOhm over corners, low enough for
-the gate current and high enough for the noise (item 6). Open.
+at tt instead of 77 MOhm. The gate PSEUDO_GATE now comes from a PMOS replica
+in ``bias`` at 0.25 uA, with the pseudo-resistor 1/5760 of its W/L, so the
+resistance follows the reference current. A true operating point gives
+352 MOhm at tt and 284 MOhm at ff_hot, and the noise at 10 kHz falls to
+59.6 and 69.9 nV/rtHz. Fixed, but the benches' own operating points are
+still transient ones (item 20).
 
 16. Operating points found only by the transient fallback
 ---------------------------------------------------------
@@ -139,4 +142,49 @@ The sign-off run notes that the operating points of the noise, stab, chop
 and start benches converged only through ngspice's transient fallback, so a
 node may float or be unsettled there. The held-phase figures (noise, phase
 margins, a0, gp_shift) therefore rest on operating points that are not yet
-checked node by node. Open.
+checked node by node. Item 20 gives the cause for GP and GN. Open.
+
+17. VCMI replica at the wrong Vsg
+---------------------------------
+The VCMI replica was a quarter of an input device at the same current
+density, but it set VCMI 0.15 V high against the pair's own Vsg, so the OTA
+tail kept 0.18 V at tt instead of the intended 0.3 V. The kit's PMOS
+threshold depends strongly on finger width: a 37.5 um device needs 0.42 V of
+Vsg at 0.5 uA, a 150 um device 0.54 V at 2 uA, the same current density.
+The replica ``XMPR`` is now four fingers of the pair's 10 um, and the tail
+keeps 0.37 V at tt and 0.29 V at ss_cold.
+
+18. Pseudo-resistor noise above 4kT/R
+-------------------------------------
+At a drain-source voltage of a few mV the PSP model gives the weak-inversion
+pseudo-resistor a channel noise current about 1.9 times 4kT/R, so a first
+choice of 145 MOhm at tt (91 MOhm at ff_hot) gave 33 and 51 nV/rtHz at the
+input from the pseudo-resistors alone. The resistance was raised 2.4 times
+(L from 30 to 72 um), which the gate current still allows (item 19).
+
+19. Gate current out of GP at ff_hot
+------------------------------------
+The net gate current of the narrow-finger pair flows into GP at tt (9 pA)
+but out of it at ff_hot (47 pA), where the drain-overlap current dominates.
+Out of GP the pseudo-resistor works in its saturating direction, where the
+shift is -Vt ln(1 - Ig/If) rather than Vt ln(1 + Ig/If), so the resistance
+is set for ff_hot: 284 MOhm gives -12.7 mV there.
+
+20. Held-phase operating points stay transient
+----------------------------------------------
+With pseudo-resistors of a few hundred megohm, Newton's method does not find
+the held-phase operating point of the macro from ngspice's zero start at
+any corner, and the transient fallback ends after a few microseconds with GP
+and GN 100 to 220 mV from VCMI, because below VCMI they slew at the
+pseudo-resistors' saturation current, about 0.1 nA into 10 pF. The noise
+bench then reads gp_shift of 117, 20 and 218 mV at tt, ss_cold and ff_hot,
+and the pseudo-resistors' noise low. The first landing's 125 mV at ss_cold
+had the same cause. Tried without success: itl1 up to 20000, gminfactor 2
+and 3, rshunt 1e11 to 1e13, nodesets of GP, GN, PSEUDO_GATE, VCMI and the RRL
+sense nodes, rail nodesets of every logic node of clkgen and power, gate
+current switched off in a copy of the model cards, and optran for 20 ms
+(9 minutes for one operating point, GP still 1.3 mV short). A nodeset of
+every node taken from an 8 ms transient converges at once at tt and ff_hot,
+not at ss_cold, and leaving out the clkgen, power, OTA or bias nodes from
+it breaks the convergence. The noise bench now prints op_fallbacks, the
+count of such operating points, with a note on stderr. Open.

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
-* bias.spice : beta-multiplier reference, VCMI replica and BIAS_OK
+* bias.spice : beta-multiplier reference, VCMI, pseudo-resistor gate, BIAS_OK
 * ----------------------------------------------------------------------------
 * PMOS beta multiplier in weak inversion, I = n Vt ln 4 / R = 0.25 uA a unit.
 * The resistor is rppd for its small spread and temperature coefficient.
 * rhigh would add its 25% spread and -2300 ppm/K to the PTAT current.
 
-.subckt bias VCMI BIAS_OK IBOTA IBCM IBRRL VDDA VSS
+.subckt bias VCMI PSEUDO_GATE BIAS_OK IBOTA IBCM IBRRL VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Reference core
@@ -94,25 +94,38 @@ XMNR2 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4
 * ----------------------------------------------------------------------------
 * VCMI replica
 * ----------------------------------------------------------------------------
-* A quarter of an OTA input device at 0.5 uA, the pair's current density.
-* VCMI sits one input Vsg and 0.3 V of rhigh drop below VDDA, so the OTA
-* tail keeps about 0.3 V at every corner.
+* A quarter of an OTA input device at 0.5 uA, the pair's current density,
+* with the pair's 10 um fingers, because the kit's threshold moves with finger
+* width. VCMI sits one input Vsg and 0.3 V of rhigh drop below VDDA, so the
+* OTA tail keeps about 0.3 V at every corner. XMPR's 0.5 uA leaves through
+* XMNV1 and the pseudo-resistor replica XMPG, 0.25 uA each.
 XRM     VDDA      VCMI_SOURCE VSS             rhigh w=0.5u l=203u
-XMPR    VCMI      VCMI    VCMI_SOURCE VCMI_SOURCE sg13_lv_pmos w=15u l=3.5u ad=5.10p as=5.10p pd=30.68u ps=30.68u
-* elt a=1.95 l=0.3 c=0 form=inner  VCMI 0.5 uA
+XMPR    VCMI      VCMI    VCMI_SOURCE VCMI_SOURCE sg13_lv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* elt a=1.95 l=0.3 c=0 form=inner  VCMI 0.25 uA
 XMNV1C VCMI NCASCODE VCMI_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
 * elt a=1.95 l=0.3 c=0 form=inner
 XMNV1 VCMI_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
-* elt a=1.95 l=0.3 c=0 form=inner
-XMNV2C VCMI NCASCODE VCMI_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
-* elt a=1.95 l=0.3 c=0 form=inner
-XMNV2 VCMI_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+
+* ----------------------------------------------------------------------------
+* Pseudo-resistor gate
+* ----------------------------------------------------------------------------
+* XMPG runs at 0.25 uA in weak inversion, so a capnet pseudo-resistor on the
+* same gate conducts I/Vt times the W/L ratio, 1/5760, whatever VCMI and the
+* threshold do. The reference current is n Vt ln4 / R, so the resistance
+* follows the rppd core resistor. 10 um fingers and L of 2 um keep both
+* devices out of the narrow-width and short-channel range.
+XMPG    PSEUDO_GATE PSEUDO_GATE VCMI VCMI    sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+* PSEUDO_GATE falls to 0.13 V at ss_cold, too low for a cascode, so the sink
+* is a single unit.
+* elt a=1.95 l=0.3 c=0 form=inner  pseudo-resistor gate 0.25 uA
+XMNG PSEUDO_GATE NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 * wire-load estimates
 CWV     VCMI      VSS     30f
+CWG     PSEUDO_GATE VSS   20f
 CWO     IBOTA     VSS     20f
 CWC     IBCM      VSS     20f
 CWR     IBRRL     VSS     20f

@@ -5,12 +5,13 @@
 * share charge between the outputs, and the loop recovers with its 3 us time
 * constant, which takes about 4 % off the period-averaged gain at tt. Top plates face the OTA inputs, because the bottom
 * plate carries the larger parasitic and AP, FP are driven nodes.
-* The pseudo-resistors are PMOS held in weak inversion with the gate at VSS.
-* Their conductance rises at the fast hot corner together with the input
-* pair's gate current, so the shift of GP from VCMI stays small at every
-* corner. Their current noise at 10 kHz adds to the input noise.
+* The pseudo-resistors are PMOS in weak inversion whose gate PSEUDO_GATE
+* comes from a replica in bias. It sits one replica Vsg below VCMI, so the
+* resistance follows the reference current and not VCMI or the threshold.
+* They carry the input pair's gate current with GP, GN within 13 mV of VCMI,
+* and their current noise at 10 kHz adds to the input noise.
 
-.subckt capnet AP AN GP GN FP FN VCMI HOLD VSS
+.subckt capnet AP AN GP GN FP FN VCMI PSEUDO_GATE HOLD VSS
 
 * input capacitors, 10 pF
 XCINP  GP  AP  cap_cmim w=81.65u l=81.65u
@@ -20,9 +21,10 @@ XCINN  GN  AN  cap_cmim w=81.65u l=81.65u
 XCFBP  GP  FP  cap_cmim w=12.65u l=12.65u
 XCFBN  GN  FN  cap_cmim w=12.65u l=12.65u
 
-* pseudo-resistors, 77 MOhm at tt
-XMRP  GP  VSS  VCMI  VCMI  sg13_lv_pmos w=0.15u l=15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMRN  GN  VSS  VCMI  VCMI  sg13_lv_pmos w=0.15u l=15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* pseudo-resistors, 350 MOhm at tt and 280 MOhm at ff_hot; W/L of 1/72
+* against the replica's 80 sets the ratio, 1 um width keeps the tracking
+XMRP  GP  PSEUDO_GATE  VCMI  VCMI  sg13_lv_pmos w=1u l=72u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRN  GN  PSEUDO_GATE  VCMI  VCMI  sg13_lv_pmos w=1u l=72u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * hold reset
 * elt a=2 l=0.13 c=0 form=ps  GP to VCMI

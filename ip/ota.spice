@@ -31,9 +31,12 @@ XMPLN   CASCODE_GATE_N   IBOTA   VDDA   VDDA  sg13_lv_pmos w=4u   l=4u   ad=1.36
 * ----------------------------------------------------------------------------
 * The well is tied to TAIL so that the pair has no body effect, which keeps
 * 0.1 V on the tail at ss_cold with the inputs at VCMI.
-* 210 um2 a device for 1/f, weak inversion for gm
-XMPIP   XP               GP      TAIL   TAIL  sg13_lv_pmos w=60u  l=3.5u ad=20.4p  as=20.4p  pd=120.68u ps=120.68u
-XMPIN   XN               GN      TAIL   TAIL  sg13_lv_pmos w=60u  l=3.5u ad=20.4p  as=20.4p  pd=120.68u ps=120.68u
+* Sixteen fingers of 10 um, 160 um2 a device. The kit's PMOS threshold is
+* lower on narrow fingers, so they put the pair deeper in weak inversion
+* (gm 61 uS at tt) and lower its gate current, which sets the capnet
+* pseudo-resistors. bias holds a four-finger replica of the same fingers.
+XMPIP   XP               GP      TAIL   TAIL  sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+XMPIN   XN               GN      TAIL   TAIL  sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
 
 * ----------------------------------------------------------------------------
 * Fold sinks, 3 uA each

@@ -21,11 +21,11 @@ XSEQ    CKSEQ RSTN HOLD_SEQ READY_SEQ VDDD VSS                           seq
 * supply, with the clock on the digital header so its edges stay off VDDA
 XPOWER  PD BIAS_OK HOLD_SEQ READY_SEQ VDDA VDDD RSTN HOLD READY VDD VSS  power
 XCLK    CLK HOLD PH1 PH1B PH2 PH2B PG1 PG2 CKSEQ VDDD VSS                 clkgen
-XBIAS   VCMI BIAS_OK IBOTA IBCM IBRRL VDDA VSS                           bias
+XBIAS   VCMI PSEUDO_GATE BIAS_OK IBOTA IBCM IBRRL VDDA VSS               bias
 
 * signal path
 XCHIN   INP INN AP AN PG1 PG2 HOLD VCM VSS                               chop_in
-XCAP    AP AN GP GN FP FN VCMI HOLD VSS                                  capnet
+XCAP    AP AN GP GN FP FN VCMI PSEUDO_GATE HOLD VSS                      capnet
 XOTA    GP GN OUTP OUTN VCTRL XP XN IBOTA PH1 PH1B PH2 PH2B HOLD VDDA VSS ota
 XCHFB   OUTP OUTN FP FN PH1 PH2 VSS                                      chop_fb
 XPFL    OUTP OUTN INP INN PG1 PG2 HOLD VCM VSS                           pfl

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # measure.py : figures from ngspice waveforms and sweeps
 # ----------------------------------------------------------------------------
-"""Period averages, gain, wake-up time, folded noise and loop stability.
+"""Period averages, gain, wake-up time, noise and loop stability.
 
 Every function checks its input and raises ValueError with a message that
 names the fault, so that a bench never prints a figure from a garbled run.
@@ -10,12 +10,14 @@ Times are in seconds, voltages in volts, frequencies in hertz.
 
 import math
 import os
+import re
 
 import numpy as np
 
 WINDOW_SLACK = 1e-6     # of a period, for window ends that meet the last sample
 FOLD_POINTS  = 200      # samples a period in folded_pp
 NOISE_POINTS = 2001     # log grid of the folded-noise integral
+SHARE_CLOSURE = 0.01    # of output noise power, device sum against total
 
 
 # ----------------------------------------------------------------------------
@@ -277,6 +279,68 @@ def fold_noise(freq, density, f_chop, f_low, f_high, harmonics=9):
     return math.sqrt(power)
 
 
+def _device_totals(names):
+    """Names of the per-device totals among ngspice's onoise_ vectors.
+
+    A device's generators are named after the device with a suffix, as
+    onoise_X_flicker beside onoise_X, so a name that extends another by
+    '_' is a generator and is left out.
+    """
+    devices = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = []
+    for name in sorted(devices):
+        cuts = [index for index, char in enumerate(name) if char == "_" and index > len("onoise")]
+        if not any(name[:index] in devices for index in cuts):
+            totals.append(name)
+    return totals
+
+
+def noise_shares(names, values, groups):
+    """Share of the output noise power of each device group, and the input density.
+
+    names and values come from one noise summary point (read_noise_summary).
+    groups is a list of (group, regular expression) searched in order on the
+    device name without its onoise_ prefix; a device that matches none
+    falls in 'other'. The device totals must add up to onoise_spectrum
+    within SHARE_CLOSURE, or no share is given.
+    """
+    if names is None or values is None:
+        raise ValueError("noise summary is missing")
+    if len(names) != len(values):
+        raise ValueError(f"{len(names)} names but {len(values)} values")
+    data = {}
+    for name, value in zip(names, values):
+        data.setdefault(name, _scalar(name, value))
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in data:
+            raise ValueError(f"noise summary holds no {name}")
+    total = data["onoise_spectrum"] ** 2
+    if total <= 0:
+        raise ValueError("total output noise is zero")
+    if data["inoise_spectrum"] <= 0:
+        raise ValueError("input noise density is not positive")
+    if not groups:
+        raise ValueError("no device groups given")
+    patterns = []
+    for group, pattern in groups:
+        if group == "other" or any(group == known for known, _ in patterns):
+            raise ValueError(f"group {group!r} is named twice or reserved")
+        patterns.append((group, re.compile(pattern)))
+    power = {group: 0.0 for group, _ in patterns}
+    power["other"] = 0.0
+    totals = _device_totals(data)
+    if not totals:
+        raise ValueError("noise summary holds no device contribution")
+    for name in totals:
+        device = name[len("onoise_"):]
+        group = next((group for group, pattern in patterns if pattern.search(device)), "other")
+        power[group] += data[name] ** 2
+    closure = sum(power.values()) / total
+    if abs(closure - 1) > SHARE_CLOSURE:
+        raise ValueError(f"device contributions add up to {closure:.4f} of the output noise power")
+    return {group: part / total for group, part in power.items()}, data["inoise_spectrum"]
+
+
 # ----------------------------------------------------------------------------
 # Loop stability
 # ----------------------------------------------------------------------------
@@ -388,3 +452,59 @@ def read_table(path):
             table[name] = data[:, column]
         column += width
     return table
+
+
+# ----------------------------------------------------------------------------
+# ngspice ASCII raw files
+# ----------------------------------------------------------------------------
+def read_noise_summary(path):
+    """Names and values of a one-point ASCII raw file written by 'write'.
+
+    Names may hold spaces and may repeat (ngspice names two flicker
+    generators alike), so both come back as lists in file order.
+    """
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, text = line.partition(":")
+        header[key.strip()] = text.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ngspice raw file (no variable or point count)") from None
+    if header.get("Flags", "").split()[:1] != ["real"]:
+        raise ValueError(f"{path}: flags {header.get('Flags')!r}, a real noise plot is expected")
+    if points != 1:
+        raise ValueError(f"{path}: {points} points, one summary point is expected")
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise ValueError(f"{path}: no Variables or Values section (is filetype ascii?)")
+    start = lines.index("Variables:") + 1
+    names = []
+    for offset, line in enumerate(lines[start:start + count]):
+        fields = line.split("\t")
+        if len(fields) < 4 or fields[1].strip() != str(offset) or not fields[2]:
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[2])
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed, {count} announced")
+    start = lines.index("Values:") + 1
+    values = []
+    for line in lines[start:start + count]:
+        tokens = line.split()
+        if not tokens:
+            break
+        try:
+            values.append(float(tokens[-1]))
+        except ValueError:
+            raise ValueError(f"{path}: unparsable value {line!r}") from None
+    if len(values) != count:
+        raise ValueError(f"{path}: {len(values)} values for {count} variables")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{path}: value that is not finite")
+    return names, values

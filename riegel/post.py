@@ -5,7 +5,8 @@
 
 It reads the deck's wrdata files from the folder named by SIGNOFF_DIR and
 prints each figure as a line `name = number`. Any fault prints a message
-on stderr, no figure, and exits with status 1.
+on stderr, no figure, and exits with status 1. A figure that stands but
+rests on a doubtful run is printed with a note on stderr.
 """
 
 import argparse
@@ -22,6 +23,20 @@ THRESHOLD = 0.5       # of vdd, logic level of PD and READY
 F_SPOT    = 10e3      # Hz, spot noise figure
 BAND      = (0.5, 250.0)
 LOOPS     = ("dm", "cm", "rrl")
+RUN_LOG   = "run.log"
+FALLBACK  = "Transient op started"
+
+# Device groups of the noise table, searched in order on the device path.
+# Devices of no group count as other.
+NOISE_GROUPS = (
+    ("input_pair",       r"(^|\.)xota\.xmpi[pn]\."),
+    ("fold_sinks",       r"(^|\.)xota\.(xmns[pn]\d+|xrs[pn]|xmnr|xrr\d+)\."),
+    ("top_sources",      r"(^|\.)xota\.xmpt[ab]\d+\."),
+    ("cascodes",         r"(^|\.)xota\.(xmnc[pn]|xmpc[pn]|xmng[pn]|xrg|xmpcr|xrtop|xmnb|xrb|xmpl[pn])\."),
+    ("pseudo_resistors", r"(^|\.)xcap\.xmr[pn]\."),
+    ("rrl",              r"(^|\.)xrrl\."),
+    ("switches",         r"(^|\.)(xchin|xchfb|xpfl)\.xm\d+\.|(^|\.)xota\.(xmnc\d+|xmpc\d+|xmnh)\.|(^|\.)xcap\.xm\d+\."),
+)
 
 
 class PostError(Exception):
@@ -65,11 +80,15 @@ def positive(text):
     return value
 
 
-def table(name, vectors):
+def folder_file(name):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
-    path = os.path.join(folder, name)
+    return os.path.join(folder, name)
+
+
+def table(name, vectors):
+    path = folder_file(name)
     data = measure.read_table(path)
     for vector in vectors:
         if vector not in data:
@@ -85,6 +104,15 @@ def complex_phases(stem, vector, phases):
         if values.dtype.kind != "c":
             raise PostError(f"{name}: vector {vector} is real, the ac result is complex")
         yield freq, values
+
+
+def fallbacks(name=RUN_LOG):
+    """Operating points that ngspice found only by its transient fallback."""
+    path = folder_file(name)
+    if not os.path.isfile(path):
+        raise PostError(f"{path}: no ngspice log to check the operating points")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        return sum(line.count(FALLBACK) for line in handle)
 
 
 def real(name, values):
@@ -177,14 +205,29 @@ def stab(args):
 
 
 def noise(args):
-    spots, sums = [], []
+    """Spot and folded noise, worst phase; group shares of the phase with the worst spot."""
+    spots, sums, groups = [], [], []
     for phase in args.phases:
         freq, inoise = table(f"noise_{phase}.txt", ("frequency", "inoise"))
         inoise = real("inoise", inoise)
         spots.append(measure.density_at(freq, inoise, F_SPOT))
         sums.append(measure.fold_noise(freq, inoise, args.f_chop, *args.band))
-    return [("vn_10k",       measure.worst(spots, "max") * 1e9),
-            ("vn_int_uvrms", measure.worst(sums, "max") * 1e6)]
+        path = folder_file(f"noise_groups_{phase}.raw")
+        shares, density = measure.noise_shares(*measure.read_noise_summary(path), NOISE_GROUPS)
+        if abs(density / spots[-1] - 1) > 0.01:
+            raise PostError(f"{path}: {density * 1e9:.4g} nV/rtHz at 10 kHz against "
+                            f"{spots[-1] * 1e9:.4g} from the sweep, not the same operating point")
+        groups.append(shares)
+    worst = spots.index(measure.worst(spots, "max"))
+    count = fallbacks()
+    if count:
+        print(f"post noise: {count} operating points were found only by ngspice's transient "
+              "fallback and may be unsettled; the figures rest on them", file=sys.stderr)
+    figures = [("vn_10k",       spots[worst] * 1e9),
+               ("vn_int_uvrms", measure.worst(sums, "max") * 1e6)]
+    figures += [(f"share_{group}_pct", share * 100) for group, share in groups[worst].items()]
+    figures.append(("op_fallbacks", count))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -231,7 +274,7 @@ def parser():
     command.add_argument("--band", type=positive, default=0.01, help="settling band, share of final")
     command.set_defaults(run=start)
 
-    command = benches.add_parser("noise", help="noise_PHASE.txt: frequency, inoise")
+    command = benches.add_parser("noise", help="noise_PHASE.txt: frequency, inoise; noise_groups_PHASE.raw; run.log")
     command.add_argument("--phases", type=lambda text: text.split(","), default=["phase1", "phase2"],
                          help="comma list of file suffixes, worst taken")
     command.add_argument("--f-chop", type=positive, default=10e3, help="chopper frequency, Hz")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from riegel import measure
+from tests.rawfile import macro_summary, write_summary
 
 PERIOD = 100e-6
 
@@ -377,3 +378,83 @@ def test_read_table_garbled(tmp_path, text, message):
 def test_read_table_missing(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         measure.read_table(str(tmp_path / "absent.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Noise groups
+# ----------------------------------------------------------------------------
+GROUPS = [("input_pair", r"xota\.xmpi[pn]\."), ("pseudo_resistors", r"xcap\.xmr[pn]\."),
+          ("rrl", r"xrrl\.")]
+
+
+def test_noise_summary_round_trip(tmp_path):
+    path = tmp_path / "summary.raw"
+    write_summary(path, macro_summary())
+    names, values = measure.read_noise_summary(path)
+    assert names[0] == "frequency" and values[0] == 1e4
+    assert names.count("onoise_n.xdut.xota.xmpip.nsg13_lv_pmos_flicker") == 2
+    assert "onoise_r.xdut.xrrl.xr5.nr1_body 1/f noise" in names
+
+
+@pytest.mark.parametrize("pair, pseudo", [(0.5, 0.3), (0.3, 0.5)])
+def test_noise_shares(tmp_path, pair, pseudo):
+    path = tmp_path / "summary.raw"
+    write_summary(path, macro_summary(pair=pair, pseudo=pseudo, rrl=1 - pair - pseudo))
+    shares, density = measure.noise_shares(*measure.read_noise_summary(path), GROUPS)
+    assert shares["input_pair"] == pytest.approx(pair, rel=1e-9)
+    assert shares["pseudo_resistors"] == pytest.approx(pseudo, rel=1e-9)
+    assert shares["rrl"] == pytest.approx(1 - pair - pseudo, rel=1e-9)
+    assert shares["other"] == pytest.approx(0, abs=1e-12)
+    assert density == pytest.approx(60e-9)
+
+
+def test_noise_shares_other_and_order(tmp_path):
+    path = tmp_path / "summary.raw"
+    write_summary(path, macro_summary(pair=0.4, pseudo=0.3, rrl=0.2, other=0.1))
+    names, values = measure.read_noise_summary(path)
+    shares, _ = measure.noise_shares(names, values, GROUPS)
+    assert shares["other"] == pytest.approx(0.1)
+    # the first matching group takes a device
+    shares, _ = measure.noise_shares(names, values, [("all", r"xdut\."), ("rrl", r"xrrl\.")])
+    assert shares["all"] == pytest.approx(0.9) and shares["rrl"] == 0
+
+
+def test_noise_shares_missing_device_fails(tmp_path):
+    entries = [entry for entry in macro_summary() if not entry[0].startswith("onoise_n.xdut.xcap.xmrn")]
+    path = tmp_path / "summary.raw"
+    write_summary(path, entries)
+    with pytest.raises(ValueError, match="add up to 0.85"):
+        measure.noise_shares(*measure.read_noise_summary(path), GROUPS)
+
+
+def test_noise_shares_bad_input():
+    with pytest.raises(ValueError, match="no onoise_spectrum"):
+        measure.noise_shares(["inoise_spectrum"], [1e-9], GROUPS)
+    with pytest.raises(ValueError, match="2 names but 1 values"):
+        measure.noise_shares(["a", "b"], [1.0], GROUPS)
+    with pytest.raises(ValueError, match="reserved"):
+        measure.noise_shares(["inoise_spectrum", "onoise_spectrum"], [1e-9, 1e-8], [("other", "x")])
+
+
+def test_noise_summary_garbled(tmp_path):
+    path = tmp_path / "summary.raw"
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_noise_summary(path)
+    write_summary(path, macro_summary(), points=3)
+    with pytest.raises(ValueError, match="one summary point"):
+        measure.read_noise_summary(path)
+    write_summary(path, macro_summary(), flags="complex")
+    with pytest.raises(ValueError, match="real noise plot"):
+        measure.read_noise_summary(path)
+    write_summary(path, macro_summary())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-5]) + "\n")
+    with pytest.raises(ValueError, match="values for"):
+        measure.read_noise_summary(path)
+    lines[-3] = "\tnan"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not finite"):
+        measure.read_noise_summary(path)
+    path.write_text("frequency inoise\n1 2\n")
+    with pytest.raises(ValueError, match="not an ngspice raw file"):
+        measure.read_noise_summary(path)

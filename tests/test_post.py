@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.rawfile import macro_summary, write_summary
+
 ROOT   = Path(__file__).resolve().parent.parent
 PERIOD = 100e-6
 
@@ -238,15 +240,57 @@ def test_stab_real_loop_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------------
-def test_noise(tmp_path):
+def noise_files(folder, density1=60e-9, density2=30e-9, log="Note: Starting dynamic gmin stepping\n"):
     freq = np.geomspace(0.1, 1e6, 71)
-    write_table(tmp_path / "noise_phase1.txt", {"frequency": freq, "inoise": 60e-9 * np.ones_like(freq)})
-    write_table(tmp_path / "noise_phase2.txt", {"frequency": freq, "inoise": 30e-9 * np.ones_like(freq)})
-    values = figures(run_post(tmp_path, "noise"))
+    write_table(folder / "noise_phase1.txt", {"frequency": freq, "inoise": density1 * np.ones_like(freq)})
+    write_table(folder / "noise_phase2.txt", {"frequency": freq, "inoise": density2 * np.ones_like(freq)})
+    write_summary(folder / "noise_groups_phase1.raw", macro_summary(density1, pair=0.5, pseudo=0.3, rrl=0.2))
+    write_summary(folder / "noise_groups_phase2.raw", macro_summary(density2, pair=0.2, pseudo=0.3, rrl=0.5))
+    (folder / "run.log").write_text(log)
+
+
+def test_noise(tmp_path):
+    noise_files(tmp_path)
+    result = run_post(tmp_path, "noise")
+    values = figures(result)
     odd_sum = 1 + 1 / 9 + 1 / 25 + 1 / 49 + 1 / 81
     rms = math.sqrt(2 * (2 / math.pi) ** 2 * odd_sum * (60e-9) ** 2 * (250 - 0.5))
     assert values["vn_10k"] == pytest.approx(60.0, rel=1e-6)
     assert values["vn_int_uvrms"] == pytest.approx(rms * 1e6, rel=1e-5)
+    assert values["share_input_pair_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert values["share_pseudo_resistors_pct"] == pytest.approx(30.0, rel=1e-6)
+    assert values["share_rrl_pct"] == pytest.approx(20.0, rel=1e-6)
+    for group in ("fold_sinks", "top_sources", "cascodes", "switches", "other"):
+        assert values[f"share_{group}_pct"] == 0
+    assert values["op_fallbacks"] == 0
+    assert "transient" not in result.stderr
+
+
+def test_noise_shares_follow_worst_phase(tmp_path):
+    noise_files(tmp_path, density1=30e-9, density2=60e-9)
+    values = figures(run_post(tmp_path, "noise"))
+    assert values["vn_10k"] == pytest.approx(60.0, rel=1e-6)
+    assert values["share_input_pair_pct"] == pytest.approx(20.0, rel=1e-6)
+    assert values["share_rrl_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_noise_reports_fallback(tmp_path):
+    noise_files(tmp_path, log="Note: Transient op started\nNote: Transient op finished successfully\n" * 3)
+    result = run_post(tmp_path, "noise")
+    assert figures(result)["op_fallbacks"] == 3
+    assert "3 operating points were found only by ngspice's transient fallback" in result.stderr
+
+
+def test_noise_faults(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert_fails(run_post(tmp_path, "noise"), "no ngspice log")
+    noise_files(tmp_path)
+    write_summary(tmp_path / "noise_groups_phase2.raw", macro_summary(40e-9))
+    assert_fails(run_post(tmp_path, "noise"), "not the same operating point")
+    noise_files(tmp_path)
+    (tmp_path / "noise_groups_phase1.raw").unlink()
+    assert_fails(run_post(tmp_path, "noise"), "noise_groups_phase1.raw: no such file")
 
 
 # ----------------------------------------------------------------------------
