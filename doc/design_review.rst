@@ -78,16 +78,20 @@ status in this landing. Rows named in the last column are rows of
    * - 7
      - RRL integrator offset sets a ripple floor.
      - risks ripple
-     - The integrator pair is chopped (its demodulator sits at the pair's
-       drains), so its offset is modulated away.
+     - The integrator pair (PMOS, 40 um2 a device) is chopped by the
+       demodulator at its drains, and the integrator's tails and sinks are
+       chopped too, so their offsets leave as 10 kHz triangles on Cint.
      - ``ripple`` with mismatch; ``ripple_3sigma`` stretch row
-     - pending, the integrator leaks (failure 12)
+     - 0.87 and 5.0 mVpp at tt in two mismatch runs by hand; pending
    * - 8
      - The held RRL loop is not the chopped one.
      - risks ripple, wakeup
-     - Crossover to be set from the chopped gain; RRL reset in HOLD.
-     - ``pm_rrl`` held; ``rrl_overshoot`` after release
-     - pending
+     - Crossover set near 1 kHz from chopped step runs, RRL reset in HOLD,
+       Cs 4 times the pair's gate. The chopped loop rings with the present
+       capnet pseudo-resistors (failures item 19).
+     - ``pm_rrl`` held; ``rrl_overshoot`` after release, 6 samples
+     - pm_rrl met at every corner; rrl_overshoot 28 % at tt in one mismatch
+       run by hand, 3 % with 40 MOhm capnet stand-ins; pending
    * - 9
      - Gain arithmetic: loop-gain error, electrode loading and averaging
        too early.

@@ -222,6 +222,68 @@ def wake_time(t, v_out, ready, period, t_pd_fall, tolerance, threshold):
     return max(t_ready, t_settled) - t_pd_fall
 
 
+def ripple_envelope(t, v, period, t_start, t_stop):
+    """Signed peak-to-peak of the chopper ripple, one value a period.
+
+    Each period from t_start holds a first and a second half, whose means
+    are m1 and m2. The envelope is (m1 - 2 m2 + m1 of the next period) / 2,
+    which gives the peak-to-peak of a square ripple with its sign (positive
+    when the first half is high) and cancels a linear drift of the output.
+    Returns a list of (start time, envelope).
+    """
+    t, v = _waveform(t, v)
+    period, t_start, count = _periods(t, period, t_start, t_stop)
+    half = period / 2
+    # the last period needs the first half of the one after it
+    count = min(count, math.floor((t[-1] - t_start) / period - 0.5 + WINDOW_SLACK))
+    if count < 1:
+        raise ValueError(f"no whole period and half from {t_start:g} s to the end of the data")
+    starts = t_start + period * np.arange(count)
+    first = _window_means(t, v, starts, half)
+    second = _window_means(t, v, starts + half, half)
+    following = _window_means(t, v, starts + period, half)
+    envelope = (first - 2 * second + following) / 2
+    return [(float(s), float(e)) for s, e in zip(starts, envelope)]
+
+
+def ripple_overshoot(t, v, period, t_release, skip=1, settled_periods=4, floor=1e-3):
+    """Overshoot of the ripple envelope after HOLD release, percent.
+
+    The envelope is ripple_envelope from t_release + skip half periods to the
+    end of the data. Its settled value is the mean of the last settled_periods
+    values, and its step is the value farthest from the settled one. The
+    overshoot is the largest excursion past the settled value after that,
+    on the far side, in percent of the step. The default skip of half a
+    period leaves out the output's own step at release. An odd skip only
+    turns the envelope's sign. A step smaller than floor (V) defines no
+    overshoot.
+    """
+    t, v = _waveform(t, v)
+    period = _scalar("period", period, positive=True)
+    t_release = _scalar("t_release", t_release)
+    if isinstance(skip, bool) or not isinstance(skip, int) or skip < 0:
+        raise ValueError(f"skip must be a whole number of half periods, got {skip!r}")
+    if isinstance(settled_periods, bool) or not isinstance(settled_periods, int) or settled_periods < 1:
+        raise ValueError(f"settled_periods must be a positive integer, got {settled_periods!r}")
+    floor = _scalar("floor", floor, positive=True)
+    if not t[0] <= t_release < t[-1]:
+        raise ValueError(f"t_release {t_release:g} s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
+    series = ripple_envelope(t, v, period, t_release + skip * period / 2, t[-1])
+    envelope = np.array([value for _, value in series])
+    if envelope.size < settled_periods + 2:
+        raise ValueError(
+            f"{envelope.size} periods follow the release, at least {settled_periods + 2} are needed")
+    deviation = envelope - envelope[-settled_periods:].mean()
+    peak = int(np.argmax(np.abs(deviation)))
+    step = deviation[peak]
+    if abs(step) < floor:
+        raise ValueError(
+            f"ripple envelope steps by {abs(step) * 1e3:.3g} mV after release, "
+            f"below the {floor * 1e3:g} mV that defines an overshoot")
+    beyond = -deviation[peak:] * math.copysign(1.0, step)
+    return max(0.0, float(beyond.max()) / abs(step) * 100)
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------

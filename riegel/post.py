@@ -22,6 +22,7 @@ THRESHOLD = 0.5       # of vdd, logic level of PD and READY
 F_SPOT    = 10e3      # Hz, spot noise figure
 BAND      = (0.5, 250.0)
 LOOPS     = ("dm", "cm", "rrl")
+READY_LAG = 2         # periods from HOLD release to READY, N_READY of the sequencer
 
 
 class PostError(Exception):
@@ -134,6 +135,29 @@ def wake(args):
             ("zin_mohm",  voltage / current / 1e6)]
 
 
+def rrl_overshoot(args):
+    """Ripple envelope overshoot after HOLD release, which lies READY_LAG periods before READY."""
+    time, vout, ready, pd = table("wake.txt", ("time", "vout", "ready", "pd"))
+    level = THRESHOLD * args.vdd
+    t_pd_fall = measure.falling_crossing(time, real("pd", pd), level)
+    t_ready = None if t_pd_fall is None else measure.rising_crossing(time, real("ready", ready), level, t_pd_fall)
+    if t_ready is None:
+        raise PostError(f"READY never rises through {level:g} V after PD falls")
+    t_release = t_ready - READY_LAG * args.period
+    return [("rrl_overshoot_pct",
+             measure.ripple_overshoot(time, real("vout", vout), args.period, t_release))]
+
+
+def wake_and_rrl(args):
+    """Wake figures, then the RRL overshoot, which is reported and left out if it gives none."""
+    figures = wake(args)
+    try:
+        figures += rrl_overshoot(args)
+    except (PostError, ValueError) as error:
+        print(f"post wake: no rrl_overshoot_pct: {error}", file=sys.stderr)
+    return figures
+
+
 def start(args):
     time, vcmi, bias_ok = table("start.txt", ("time", "vcmi", "bias_ok"))
     vcmi, bias_ok = real("vcmi", vcmi), real("bias_ok", bias_ok)
@@ -213,7 +237,7 @@ def parser():
     command.add_argument("--settled", type=window, help="T0:T1 of the input impedance, s (default last 5 periods)")
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.add_argument("--tolerance", type=positive, default=1e-3, help="settling band, V")
-    command.set_defaults(run=wake)
+    command.set_defaults(run=wake_and_rrl)
 
     command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t")
     command.add_argument("--loops", default=",".join(LOOPS), help="comma list of dm, cm, rrl")

@@ -179,6 +179,90 @@ def test_crossings():
 
 
 # ----------------------------------------------------------------------------
+# Ripple envelope after release
+# ----------------------------------------------------------------------------
+RELEASE = 0.8e-3
+
+
+def ripple_wave(amplitudes, drift=0.0, stop=3.0e-3, release=RELEASE):
+    """Square ripple released at release, peak-to-peak amplitudes[k] in period k.
+
+    The output holds at zero before release and then steps to 0.2 V plus a
+    drift (V/s). Amplitudes past the end of the list are taken as the last one.
+    """
+    edge = 1e-9
+    edges = release + PERIOD / 2 * np.arange(round((stop - release) / (PERIOD / 2)) + 1)
+    t = uneven_time(stop, 20000, np.concatenate([edges - edge, edges, edges + edge]))
+    index = np.clip(np.floor((t - release) / PERIOD + 1e-6).astype(int), 0, len(amplitudes) - 1)
+    amplitude = np.asarray(amplitudes)[index]
+    ripple = square(t - release, PERIOD, 0.5, -0.5, edge) * amplitude
+    signal = 0.2 + drift * (t - release)
+    return t, np.where(t >= release, signal + ripple, 0.0)
+
+
+# Pairs of equal periods keep the first of each pair exact, because the
+# envelope of period k also reads the first half of period k + 1.
+DAMPED = [10e-3, 10e-3, -2e-3, -2e-3, 0.0]
+
+
+def test_ripple_envelope_square():
+    t, v = ripple_wave([4e-3], drift=3.0)
+    envelope = measure.ripple_envelope(t, v, PERIOD, RELEASE, 2.0e-3)
+    assert [start for start, _ in envelope] == pytest.approx(RELEASE + PERIOD * np.arange(12))
+    # the drift of 0.3 mV a period cancels
+    assert [value for _, value in envelope] == pytest.approx([4e-3] * 12, abs=2e-5)
+    t, v = ripple_wave([-4e-3])
+    assert measure.ripple_envelope(t, v, PERIOD, RELEASE, 2.0e-3)[3][1] == pytest.approx(-4e-3, abs=2e-5)
+
+
+@pytest.mark.parametrize("amplitudes, expected", [
+    (DAMPED, 20.0),
+    ([-a for a in DAMPED], 20.0),
+    ([a + 1e-3 for a in DAMPED], 20.0),
+    ([10e-3, 10e-3, 5e-3, 5e-3, 2e-3, 2e-3, 0.0], 0.0),
+    ([10e-3, 10e-3, -2e-3, -2e-3, 0.0, 0.0, -3e-3, -3e-3, 0.0], 30.0),
+    ([10e-3, 10e-3, -3e-3, -3e-3, 0.0, 0.0, -2e-3, -2e-3, 0.0], 30.0),
+    # the step is taken at the envelope's peak, not at its first period
+    ([5e-3, 5e-3, 10e-3, 10e-3, -2e-3, -2e-3, 0.0], 20.0),
+])
+def test_ripple_overshoot(amplitudes, expected):
+    t, v = ripple_wave(amplitudes)
+    assert measure.ripple_overshoot(t, v, PERIOD, RELEASE, skip=0) == pytest.approx(expected, abs=0.1)
+
+
+def test_ripple_overshoot_drift_and_skip():
+    t, v = ripple_wave([30e-3] + DAMPED, drift=3.0)
+    assert measure.ripple_overshoot(t, v, PERIOD, RELEASE, skip=2) == pytest.approx(20.0, abs=0.5)
+    # without the skip the first period, (3 x 30 + 10) / 4 mV, sets the step
+    assert measure.ripple_overshoot(t, v, PERIOD, RELEASE, skip=0) == pytest.approx(8.0, abs=0.5)
+    # half a period in, the envelope turns sign and its peak is -15 mV
+    assert measure.ripple_overshoot(t, v, PERIOD, RELEASE, skip=1) == pytest.approx(100 * 2 / 15, abs=0.5)
+
+
+def test_ripple_overshoot_garbled():
+    t, v = ripple_wave(DAMPED)
+    with pytest.raises(ValueError, match="below"):
+        measure.ripple_overshoot(t, v, PERIOD, RELEASE, floor=20e-3)
+    flat_t, flat_v = ripple_wave([1e-3])
+    with pytest.raises(ValueError, match="below"):
+        measure.ripple_overshoot(flat_t, flat_v, PERIOD, RELEASE)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.ripple_overshoot(t, v, PERIOD, 5e-3)
+    with pytest.raises(ValueError, match="at least"):
+        measure.ripple_overshoot(t, v, PERIOD, 2.6e-3, skip=0)
+    with pytest.raises(ValueError, match="skip"):
+        measure.ripple_overshoot(t, v, PERIOD, RELEASE, skip=-1)
+    with pytest.raises(ValueError, match="settled_periods"):
+        measure.ripple_overshoot(t, v, PERIOD, RELEASE, settled_periods=0)
+    with pytest.raises(ValueError, match="period"):
+        measure.ripple_overshoot(t, v, 0.0, RELEASE)
+    with pytest.raises(ValueError, match="not finite"):
+        measure.ripple_overshoot(t, np.where(t > 1e-3, math.nan, v), PERIOD, RELEASE)
+    with pytest.raises(ValueError, match="has"):
+        measure.ripple_overshoot(t, v[:-1], PERIOD, RELEASE)
+
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 FREQ = np.geomspace(0.1, 1e6, 71)

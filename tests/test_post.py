@@ -140,6 +140,43 @@ def test_wake(tmp_path):
     assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2"), "does not follow")
 
 
+@pytest.mark.parametrize("amplitudes, expected", [
+    # pairs of periods, the first half period left out: step 10 mV, 2 mV past settled
+    ([10e-3, 10e-3, 10e-3, -2e-3, -2e-3, 0.0], 20.0),
+    ([-10e-3, -10e-3, -10e-3, 4e-3, 4e-3, 0.0], 40.0),
+    ([10e-3, 10e-3, 10e-3, 5e-3, 5e-3, 0.0], 0.0),
+])
+def test_wake_rrl_overshoot(tmp_path, amplitudes, expected):
+    # HOLD falls at 0.8 ms, READY two periods later
+    t = time_grid(3e-3)
+    pd = np.interp(t, [0, 0.0995e-3, 0.1005e-3, 3e-3], [1.2, 1.2, 0, 0])
+    ready = np.interp(t, [0, 0.9995e-3, 1.0005e-3, 3e-3], [0, 0, 1.2, 1.2])
+    index = np.clip(np.floor((t - 0.8e-3) / PERIOD + 1e-6).astype(int), 0, len(amplitudes) - 1)
+    ripple = square(t, PERIOD, 0.5, -0.5) * np.asarray(amplitudes)[index]
+    vout = np.where(t >= 0.8e-3, 0.2 + ripple, 0.0)
+    vectors = {"time": t, "vout": vout, "ready": ready, "pd": pd,
+               "vpin": 5e-3 * np.ones_like(t), "iin": 5e-3 / 40e6 * np.ones_like(t)}
+    write_table(tmp_path / "wake.txt", vectors)
+    values = figures(run_post(tmp_path, "wake", "--vdd", "1.2"))
+    assert values["rrl_overshoot_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_wake_rrl_overshoot_left_out(tmp_path):
+    # a ripple that never steps defines no overshoot, and the wake figures stay
+    t = time_grid(3e-3)
+    pd = np.interp(t, [0, 0.0995e-3, 0.1005e-3, 3e-3], [1.2, 1.2, 0, 0])
+    ready = np.interp(t, [0, 0.9995e-3, 1.0005e-3, 3e-3], [0, 0, 1.2, 1.2])
+    vout = np.where(t >= 0.8e-3, 0.2 + square(t, PERIOD, 5e-3, -5e-3), 0.0)
+    vectors = {"time": t, "vout": vout, "ready": ready, "pd": pd,
+               "vpin": 5e-3 * np.ones_like(t), "iin": 5e-3 / 40e6 * np.ones_like(t)}
+    write_table(tmp_path / "wake.txt", vectors)
+    result = run_post(tmp_path, "wake", "--vdd", "1.2")
+    values = figures(result)
+    assert "rrl_overshoot_pct" not in values
+    assert values["t_wake_ms"] == pytest.approx(0.9, abs=1e-6)
+    assert "no rrl_overshoot_pct" in result.stderr and "below" in result.stderr
+
+
 # ----------------------------------------------------------------------------
 # start
 # ----------------------------------------------------------------------------
