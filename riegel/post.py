@@ -37,6 +37,7 @@ NOISE_GROUPS = (
     ("rrl",              r"(^|\.)xrrl\."),
     ("switches",         r"(^|\.)(xchin|xchfb|xpfl)\.xm\d+\.|(^|\.)xota\.(xmnc\d+|xmpc\d+|xmnh)\.|(^|\.)xcap\.xm\d+\."),
 )
+READY_LAG = 2         # periods from HOLD release to READY, N_READY of the sequencer
 
 
 class PostError(Exception):
@@ -200,15 +201,34 @@ def wake(args):
 
 def wake_pair(args):
     """Wake-up from power-down and again after a PD pulse, the worst of both
-    and the second alone."""
+    and the second alone, and the RRL's overshoot after the first release."""
     times = []
     for window, pd_after in ((args.high, None), (args.pulse, args.pulse_after)):
-        _, t_wake = wake_run("wake.txt", args, window, pd_after)
+        data, t_wake = wake_run("wake.txt", args, window, pd_after)
         if isinstance(t_wake, str):
             raise PostError(t_wake)
         times.append(t_wake)
-    return [("t_wake_ms",       measure.worst(times, "max") * 1e3),
-            ("t_wake_pulse_ms", times[1] * 1e3)]
+    figures = [("t_wake_ms",       measure.worst(times, "max") * 1e3),
+               ("t_wake_pulse_ms", times[1] * 1e3)]
+    try:
+        figures.append(("rrl_overshoot_pct", rrl_overshoot(data, args)))
+    except (PostError, ValueError) as error:
+        print(f"post wake_pair: no rrl_overshoot_pct: {error}", file=sys.stderr)
+    return figures
+
+
+def rrl_overshoot(data, args):
+    """Ripple envelope overshoot after HOLD release, which lies READY_LAG
+    periods before READY, in the first wake-up up to the end of --high."""
+    time = data["time"]
+    level = THRESHOLD * args.vdd
+    t_pd_fall = measure.falling_crossing(time, data["pd"], level)
+    t_ready = None if t_pd_fall is None else measure.rising_crossing(time, data["ready"], level, t_pd_fall)
+    if t_ready is None:
+        raise PostError(f"READY never rises through {level:g} V after PD falls")
+    t_release = t_ready - READY_LAG * args.period
+    awake = time <= args.high[1]
+    return measure.ripple_overshoot(time[awake], data["vout"][awake], args.period, t_release)
 
 
 def start(args):

@@ -184,7 +184,7 @@ def test_wake_after_pd_pulse(tmp_path):
     assert_fails(result, "pd never falls")
 
 
-def pulse_vectors(second_ready=3.0e-3):
+def pulse_vectors(second_ready=4.0e-3):
     """Wake-up at 1.4 ms after PD, then a PD pulse from 3.2 to 3.22 ms and
     READY again at second_ready. PD crosses half the supply at 3.2205 ms on
     its way down, and the output stays settled after the pulse."""
@@ -242,6 +242,39 @@ def test_wake_faults(tmp_path):
     missing = {name: values for name, values in vectors.items() if name != "vin"}
     write_table(tmp_path / "wake.txt", missing)
     assert_fails(run_post(tmp_path, "wake", "--vdd", "1.2", *WAKE_WINDOWS), "no vector vin")
+
+
+def ripple_pair(amplitudes):
+    """pulse_vectors with the output a square ripple from HOLD release at
+    0.8 ms, its amplitude stepping a period at a time, READY at 1.0 ms."""
+    vectors = pulse_vectors()
+    t = vectors["time"]
+    index = np.clip(np.floor((t - 0.8e-3) / PERIOD + 1e-6).astype(int), 0, len(amplitudes) - 1)
+    ripple = square(t, PERIOD, 0.5, -0.5) * np.asarray(amplitudes)[index]
+    vectors["vout"] = np.where(t >= 0.8e-3, 0.2 + ripple, 0.0)
+    return vectors
+
+
+@pytest.mark.parametrize("amplitudes, expected", [
+    # pairs of periods, the first half period left out: step 10 mV, 2 mV past settled
+    ([10e-3, 10e-3, 10e-3, -2e-3, -2e-3, 0.0], 20.0),
+    ([-10e-3, -10e-3, -10e-3, 4e-3, 4e-3, 0.0], 40.0),
+    ([10e-3, 10e-3, 10e-3, 5e-3, 5e-3, 0.0], 0.0),
+])
+def test_wake_pair_rrl_overshoot(tmp_path, amplitudes, expected):
+    write_table(tmp_path / "wake.txt", ripple_pair(amplitudes))
+    values = figures(run_post(tmp_path, *PULSE_ARGUMENTS))
+    assert values["rrl_overshoot_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_wake_pair_rrl_overshoot_left_out(tmp_path):
+    # a ripple that never steps defines no overshoot, and the wake figures stay
+    write_table(tmp_path / "wake.txt", ripple_pair([10e-3]))
+    result = run_post(tmp_path, *PULSE_ARGUMENTS)
+    values = figures(result)
+    assert "rrl_overshoot_pct" not in values
+    assert values["t_wake_ms"] == pytest.approx(0.9, abs=1e-6)
+    assert "no rrl_overshoot_pct" in result.stderr and "below" in result.stderr
 
 
 # ----------------------------------------------------------------------------
