@@ -24,13 +24,13 @@ XR4     CORE_3    RSOURCE VSS                 rppd w=0.5u l=94u
 * Every NMOS mirror is cascoded, because the ELT's drain current rises about
 * 30% from 0.3 to 0.7 V in weak inversion.
 * elt a=1.95 l=0.3 c=0 form=inner  core mirror
-XMNAC PGATE NCASCODE CORE_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNAC PGATE NCASCODE CORE_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNA CORE_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNA CORE_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  core diode
-XMNBC NCASCODE NCASCODE NGATE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNBC NCASCODE NCASCODE NGATE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNB NGATE NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNB NGATE NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -43,53 +43,53 @@ XMPK    START     PGATE   VDDA      VDDA      sg13_lv_pmos w=2u l=2u ad=0.68p as
 XCS     START     VSS     cap_cmim w=8.2u l=8.2u
 * Gate tied low on purpose, its leakage drains START after power-down.
 * elt a=0.9 l=0.13 c=0 form=inner  bleeder
-XMNL START VSS VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=1.7520p pd=3.6000u ps=7.0400u
+XMNL START VSS VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=2.0400p pd=3.6000u ps=7.3600u
 
 * ----------------------------------------------------------------------------
 * BIAS_OK
 * ----------------------------------------------------------------------------
 XMPI1   START_INVERTED START VDDA  VDDA      sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.9 l=0.13 c=0 form=inner  inverter
-XMNI1 START_INVERTED START VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=1.7520p pd=3.6000u ps=7.0400u
+XMNI1 START_INVERTED START VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=2.0400p pd=3.6000u ps=7.3600u
 XMPI2   BIAS_OK   START_INVERTED VDDA VDDA   sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * elt a=0.9 l=0.13 c=0 form=inner  inverter
-XMNI2 BIAS_OK START_INVERTED VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=1.7520p pd=3.6000u ps=7.0400u
+XMNI2 BIAS_OK START_INVERTED VSS VSS sg13_lv_nmos w=3.8365u l=0.13u ad=0.8100p as=2.0400p pd=3.6000u ps=7.3600u
 
 * ----------------------------------------------------------------------------
 * Output mirrors, 0.25 uA a unit
 * ----------------------------------------------------------------------------
 * elt a=1.95 l=0.3 c=0 form=inner  IBOTA 1 uA
-XMNO1C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO1C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO1 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO1 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO2C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO2C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO2 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO2 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO3C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO3C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO3 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO3 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO4C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO4C IBOTA NCASCODE IBOTA_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNO4 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNO4 IBOTA_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  IBCM 0.5 uA
-XMNC1C IBCM NCASCODE IBCM_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNC1C IBCM NCASCODE IBCM_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNC1 IBCM_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNC1 IBCM_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNC2C IBCM NCASCODE IBCM_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNC2C IBCM NCASCODE IBCM_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNC2 IBCM_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNC2 IBCM_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  IBRRL 0.5 uA
-XMNR1C IBRRL NCASCODE IBRRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNR1C IBRRL NCASCODE IBRRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNR1 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNR1 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNR2C IBRRL NCASCODE IBRRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNR2C IBRRL NCASCODE IBRRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNR2 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNR2 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 
 * ----------------------------------------------------------------------------
 * VCMI replica
@@ -102,9 +102,9 @@ XMNR2 IBRRL_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4
 XRM     VDDA      VCMI_SOURCE VSS             rhigh w=0.5u l=203u
 XMPR    VCMI      VCMI    VCMI_SOURCE VCMI_SOURCE sg13_lv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * elt a=1.95 l=0.3 c=0 form=inner  VCMI 0.25 uA
-XMNV1C VCMI NCASCODE VCMI_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNV1C VCMI NCASCODE VCMI_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNV1 VCMI_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNV1 VCMI_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 
 * ----------------------------------------------------------------------------
 * Pseudo-resistor gate
@@ -118,7 +118,7 @@ XMPG    PSEUDO_GATE PSEUDO_GATE VCMI VCMI    sg13_lv_pmos w=160u l=2u ng=16 ad=3
 * PSEUDO_GATE falls to 0.13 V at ss_cold, too low for a cascode, so the sink
 * is a single unit.
 * elt a=1.95 l=0.3 c=0 form=inner  pseudo-resistor gate 0.25 uA
-XMNG PSEUDO_GATE NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNG PSEUDO_GATE NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -38,17 +38,17 @@ XMPB2   REFERENCE_TOP  VCM     SOURCE_B2  TAIL_B  sg13_lv_pmos w=4u l=1u ad=1.36
 * Cascoded mirror. The ELT's drain current rises about 30% from 0.3 to
 * 0.7 V in weak inversion, so the mirror pair works at equal drain voltages.
 * elt a=1.95 l=0.3 c=0 form=inner  sense cascode diode
-XMNSC SENSE_TOP SENSE_TOP SENSE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNSC SENSE_TOP SENSE_TOP SENSE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  sense diode
-XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNS SENSE SENSE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  matching load
-XMNRC REFERENCE_TOP REFERENCE_TOP REFERENCE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNRC REFERENCE_TOP REFERENCE_TOP REFERENCE VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNR REFERENCE REFERENCE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNR REFERENCE REFERENCE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner  mirror to VCTRL
-XMNMC VCTRL SENSE_TOP VCTRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNMC VCTRL SENSE_TOP VCTRL_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
-XMNM VCTRL_MIRROR SENSE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.4200p pd=7.8000u ps=12.6000u
+XMNM VCTRL_MIRROR SENSE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * one OTA top-source unit
 XMPV    VCTRL      VCTRL   VDDA       VDDA    sg13_lv_pmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

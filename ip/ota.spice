@@ -42,29 +42,29 @@ XMPIN   XN               GN      TAIL   TAIL  sg13_lv_pmos w=160u l=1u ng=16 ad=
 * Six ELT units of 0.5 uA. At l=1 um the threshold at ff_hot is near zero, so
 * the diode-connected replica would leave saturation and the sinks run high.
 * elt a=3.25 l=0.5 c=0 form=inner  fold sink
-XMNSP1 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP1 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSP2 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP2 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSP3 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP3 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSP4 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP4 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSP5 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP5 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSP6 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSP6 XP SINK_GATE SOURCE_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner  fold sink
-XMNSN1 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN1 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSN2 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN2 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSN3 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN3 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSN4 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN4 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSN5 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN5 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSN6 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSN6 XN SINK_GATE SOURCE_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * Degeneration of 25 kOhm drops 75 mV and sets the sink noise. rppd is used
 * because rhigh's 1/f noise doubles the sink noise at 10 kHz.
 XRSP    SOURCE_XP        VSS     VSS          rppd w=0.5u l=48u
@@ -75,7 +75,7 @@ XRSN    SOURCE_XN        VSS     VSS          rppd w=0.5u l=48u
 * ----------------------------------------------------------------------------
 * one sink unit with six times the degeneration, 0.5 uA
 * elt a=3.25 l=0.5 c=0 form=inner  sink replica
-XMNR SINK_GATE SINK_GATE REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNR SINK_GATE SINK_GATE REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRR1    REPLICA_SOURCE   REPLICA_1   VSS      rppd w=0.5u l=48u
 XRR2    REPLICA_1        REPLICA_2   VSS      rppd w=0.5u l=48u
 XRR3    REPLICA_2        REPLICA_3   VSS      rppd w=0.5u l=48u
@@ -91,7 +91,7 @@ XRR6    REPLICA_5        VSS         VSS      rppd w=0.5u l=48u
 XRTOP   VDDA             PREPLICA    VSS      rhigh w=0.5u l=196u
 XMPCR   CASCODE_P_GATE   CASCODE_P_GATE PREPLICA VDDA sg13_lv_pmos w=10u l=1u ad=3.40p as=3.40p pd=20.68u ps=20.68u
 * elt a=3.25 l=0.5 c=0 form=inner  cascode gate sink
-XMNB CASCODE_P_GATE SINK_GATE BIAS_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNB CASCODE_P_GATE SINK_GATE BIAS_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRB     BIAS_SOURCE      VSS         VSS      rhigh w=0.5u l=51u
 
 * ----------------------------------------------------------------------------
@@ -107,9 +107,9 @@ XMNC3 XP PH2 NCASCODE_P VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p
 * elt a=2 l=0.13 c=0 form=ps
 XMNC4 XN PH2 NCASCODE_N VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
 * elt a=6.5 l=1 c=0 form=inner  cascode
-XMNCP OUTP CASCODE_GATE_P NCASCODE_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+XMNCP OUTP CASCODE_GATE_P NCASCODE_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=6.5 l=1 c=0 form=inner
-XMNCN OUTN CASCODE_GATE_N NCASCODE_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+XMNCN OUTN CASCODE_GATE_N NCASCODE_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 
 * ----------------------------------------------------------------------------
 * Gain boosters
@@ -132,17 +132,17 @@ XMPGR   BOOST_REPLICA    CASCODE_REFERENCE BOOST_SOURCE BOOST_SOURCE sg13_lv_pmo
 * held the booster gain near 15. The cascodes hold the mirror's lower
 * devices at equal drain voltage, which a plain diode loses at ff_hot.
 * elt a=6.5 l=1 c=0 form=inner  load mirror cascode, the main cascode's unit
-XMNLRC BOOST_REPLICA BOOST_REPLICA BOOST_MIRROR VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+XMNLRC BOOST_REPLICA BOOST_REPLICA BOOST_MIRROR VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=3.25 l=0.5 c=0 form=inner  load mirror diode, the sink unit
-XMNLR BOOST_MIRROR BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNLR BOOST_MIRROR BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=6.5 l=1 c=0 form=inner  booster loads
-XMNLPC CASCODE_GATE_P BOOST_REPLICA LOAD_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+XMNLPC CASCODE_GATE_P BOOST_REPLICA LOAD_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNLP LOAD_P BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNLP LOAD_P BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=6.5 l=1 c=0 form=inner
-XMNLNC CASCODE_GATE_N BOOST_REPLICA LOAD_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=10.5600p pd=26.0000u ps=36.4000u
+XMNLNC CASCODE_GATE_N BOOST_REPLICA LOAD_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNLN LOAD_N BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNLN LOAD_N BOOST_MIRROR VSS VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * Reference, 0.5 uA of the PTAT bias in rppd, 0.20 V at tt. It tracks the
 * sink degeneration drop, and the sinks' saturation voltage with
 * temperature. 27 segments of 28 um, the row's height.

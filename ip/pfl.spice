@@ -48,17 +48,17 @@ XM10 CA2 HOLD VCM VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.
 * VSS, and single off ELTs let 7.8 nA from VCM into CB1, CB2 and on through
 * the OTA to VSS at the fast corner and 70 C. With the stacks VCM gives 1.7 nA.
 * elt a=0.85 l=0.13 c=0 form=inner  CB1 to VCM
-XM11A CB1 HOLD CLAMP_1A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM11A CB1 HOLD CLAMP_1A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XM11B CLAMP_1A HOLD CLAMP_1B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM11B CLAMP_1A HOLD CLAMP_1B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XM11C CLAMP_1B HOLD VCM VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM11C CLAMP_1B HOLD VCM VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner  CB2 to VCM
-XM12A CB2 HOLD CLAMP_2A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM12A CB2 HOLD CLAMP_2A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XM12B CLAMP_2A HOLD CLAMP_2B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM12B CLAMP_2A HOLD CLAMP_2B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XM12C CLAMP_2B HOLD VCM VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XM12C CLAMP_2B HOLD VCM VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 
 * bottom plates and wires, estimated
 CBB1  CB1  VSS  5f

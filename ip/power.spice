@@ -28,14 +28,14 @@ XCDD   VDDD   VSS   cap_cmim w=81.65u l=81.65u                ; 10 pF, clock and
 * ----------------------------------------------------------------------------
 XMP1   PDB    PD        VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; off in power-down, long L
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN1 PDB PD VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN1 PDB PD VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP2   PDH    PDB       VDD    VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * elt a=0.85 l=0.13 c=0 form=inner  stack of three
-XMN2 PDH PDB N2A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN2 PDH PDB N2A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN3 N2A PDB N2B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN3 N2A PDB N2B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN4 N2B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN4 N2B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 
 * ----------------------------------------------------------------------------
 * HOLD = HOLD_SEQ or PD
@@ -49,15 +49,15 @@ XMN4 N2B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4
 XMP3   N3     PD        VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; gated inverter
 XMP4   HOLDX  HOLD_SEQ  N3     VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN5 HOLDX HOLD_SEQ VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN5 HOLDX HOLD_SEQ VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP5   HOLD   HOLDX     VDDA   VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives the HOLD net
 XMP6   HOLD   PDB       VDDA   VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * elt a=0.85 l=0.13 c=0 form=inner  stack of three
-XMN6 HOLD HOLDX N6A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN6 HOLD HOLDX N6A VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN7 N6A PDB N6B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN7 N6A PDB N6B VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN8 N6B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN8 N6B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 
 * ----------------------------------------------------------------------------
 * READY = READY_SEQ and not PD
@@ -66,13 +66,13 @@ XMN8 N6B PDB VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4
 XMP7   N7     PD        VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; gated inverter
 XMP8   READYX READY_SEQ N7     VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN9 READYX READY_SEQ VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN9 READYX READY_SEQ VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP9   N9     PDH       VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; off in power-down, long L
 XMP10  READY  READYX    N9     VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN10 READY READYX VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN10 READY READYX VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner  power-down clamp
-XMN11 READY PDH VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN11 READY PDH VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 
 * ----------------------------------------------------------------------------
 * RSTN = BIAS_OK and not PD
@@ -80,12 +80,12 @@ XMN11 READY PDH VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=
 XMP11  N11    PD        VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; gated inverter
 XMP12  BIASX  BIAS_OK   N11    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN12 BIASX BIAS_OK VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN12 BIASX BIAS_OK VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP13  N13    PDH       VDD    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; off in power-down, long L
 XMP14  RSTN   BIASX     N13    VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN13 RSTN BIASX VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN13 RSTN BIASX VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 * elt a=0.85 l=0.13 c=0 form=inner  power-down clamp
-XMN14 RSTN PDH VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN14 RSTN PDH VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 
 .ends power

@@ -26,20 +26,20 @@ XRX     REFERENCE      VCASN        VSS        rhigh w=0.5u l=470u
 XRC     VCASN          NSINK        VSS        rhigh w=0.5u l=338.2u
 * sink replica, four units at the sinks' current density
 * elt a=3.25 l=0.5 c=0 form=inner  sink replica
-XMNR1 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNR1 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNR2 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNR2 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNR3 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNR3 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNR4 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNR4 NSINK NSINK REPLICA_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRR     REPLICA_SOURCE VSS          VSS        rhigh w=0.5u l=253.6u
 * Pseudo-resistor gate, one PMOS Vsg below REFERENCE at the unit current. The
 * pseudo-resistors have a hundredth of the diode's W/L at the same L, so
 * each conducts like UT over a hundredth of the unit current.
 XMPG    PSEUDO_GATE    PSEUDO_GATE  REFERENCE  REFERENCE  sg13_lv_pmos w=15u l=30u ad=5.1p as=5.1p pd=30.7u ps=30.7u
 * elt a=3.25 l=0.5 c=0 form=inner  unit sink
-XMNG PSEUDO_GATE NSINK PSEUDO_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNG PSEUDO_GATE NSINK PSEUDO_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRG     PSEUDO_SOURCE  VSS          VSS        rhigh w=0.5u l=1014.7u
 
 * ----------------------------------------------------------------------------
@@ -77,7 +77,7 @@ XMPRB   SOURCE_B       DEGEN_GATE   MIDDLE     MIDDLE     sg13_lv_pmos w=1u l=4u
 XMPRR1  DEGEN_GATE     DEGEN_GATE   MIDDLE     MIDDLE     sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPRR2  DEGEN_GATE     DEGEN_GATE   MIDDLE     MIDDLE     sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * elt a=3.25 l=0.5 c=0 form=inner  unit sink
-XMNRG DEGEN_GATE NSINK DEGEN_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNRG DEGEN_GATE NSINK DEGEN_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRRG    DEGEN_SOURCE   VSS          VSS        rhigh w=0.5u l=1014.7u
 * demodulator, phase 1 passes DRAIN_A to INTP
 * elt a=2 l=0.13 c=0 form=ps  demodulator
@@ -98,9 +98,9 @@ XMNHI INTP HOLD INTN VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd
 * The cascodes lift the ELT sinks' output resistance of about 20 MOhm to the
 * GOhm range, which sets the integrator's DC gain.
 * elt a=3.25 l=0.5 c=0 form=inner  cascode
-XMNKP INTP VCASN CASCODE_P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKP INTP VCASN CASCODE_P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNKN INTN VCASN CASCODE_N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKN INTN VCASN CASCODE_N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * sink chopper, in step with the demodulator
 * elt a=2 l=0.13 c=0 form=ps  sink chopper
 XMNC5 CASCODE_P PH1 SINK_A VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
@@ -114,9 +114,9 @@ XMNC8 CASCODE_P PH2 SINK_B VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.00
 * 3 MOhm of degeneration lifts its source, and it also cuts the sinks'
 * mismatch current to about 1 % of the unit.
 * elt a=3.25 l=0.5 c=0 form=inner  sink
-XMNSA SINK_A NSINK SINK_SOURCE_A VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSA SINK_A NSINK SINK_SOURCE_A VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNSB SINK_B NSINK SINK_SOURCE_B VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNSB SINK_B NSINK SINK_SOURCE_B VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRSA    SINK_SOURCE_A  VSS          VSS        rhigh w=0.5u l=1014.7u
 XRSB    SINK_SOURCE_B  VSS          VSS        rhigh w=0.5u l=1014.7u
 * Common-mode feedback holds INTP, INTN at REFERENCE. A higher common mode
@@ -124,20 +124,20 @@ XRSB    SINK_SOURCE_B  VSS          VSS        rhigh w=0.5u l=1014.7u
 XMPLS   CMFB_LOAD      CMFB_LOAD    VDDA       VDDA       sg13_lv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPLT   TAIL_GATE      TAIL_GATE    VDDA       VDDA       sg13_lv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * elt a=3.25 l=0.5 c=0 form=inner  CM sense
-XMNFP CMFB_LOAD INTP CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFP CMFB_LOAD INTP CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNFN CMFB_LOAD INTN CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFN CMFB_LOAD INTN CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner  CM reference
-XMNFR1 TAIL_GATE REFERENCE CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFR1 TAIL_GATE REFERENCE CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNFR2 TAIL_GATE REFERENCE CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFR2 TAIL_GATE REFERENCE CMFB_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * CMFB tail of three units, so both sides carry the tails' one and a half
 * elt a=3.25 l=0.5 c=0 form=inner  CMFB tail
-XMNFT1 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFT1 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNFT2 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFT2 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNFT3 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNFT3 CMFB_SOURCE NSINK CMFB_TAIL VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRFT    CMFB_TAIL      VSS          VSS        rhigh w=0.5u l=338.2u
 
 * ----------------------------------------------------------------------------
@@ -145,21 +145,21 @@ XRFT    CMFB_TAIL      VSS          VSS        rhigh w=0.5u l=338.2u
 * ----------------------------------------------------------------------------
 * tails of two units, 60 nA, which is also the correction range
 * elt a=3.25 l=0.5 c=0 form=inner  Gm5 tail
-XMNT5P1 SOURCE_5P NSINK TAIL_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNT5P1 SOURCE_5P NSINK TAIL_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNT5P2 SOURCE_5P NSINK TAIL_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNT5P2 SOURCE_5P NSINK TAIL_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRT5P   TAIL_5P        VSS          VSS        rhigh w=0.5u l=507.3u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNT5N1 SOURCE_5N NSINK TAIL_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNT5N1 SOURCE_5N NSINK TAIL_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNT5N2 SOURCE_5N NSINK TAIL_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNT5N2 SOURCE_5N NSINK TAIL_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRT5N   TAIL_5N        VSS          VSS        rhigh w=0.5u l=507.3u
 * R5 sets 0.2 uS and with Cint the loop crossover
 XR5     SOURCE_5P      SOURCE_5N    VSS        rhigh w=0.5u l=1319u
 * elt a=3.25 l=0.5 c=0 form=inner  Gm5 pair
-XMN5P MIRROR_P INTP SOURCE_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMN5P MIRROR_P INTP SOURCE_5P VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMN5N MIRROR_N INTN SOURCE_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMN5N MIRROR_N INTN SOURCE_5N VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XMPMP   MIRROR_P       MIRROR_P     VDDA       VDDA       sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPMN   MIRROR_N       MIRROR_N     VDDA       VDDA       sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * a higher INTP steers current into XN
@@ -167,14 +167,14 @@ XMPOP   XN             MIRROR_P     VDDA       VDDA       sg13_lv_pmos w=2u l=2u
 XMPON   XP             MIRROR_N     VDDA       VDDA       sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * sinks of two units take back the mirrors' current
 * elt a=3.25 l=0.5 c=0 form=inner  Gm5 sink
-XMNKXP1 XP NSINK SINK_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKXP1 XP NSINK SINK_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNKXP2 XP NSINK SINK_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKXP2 XP NSINK SINK_XP VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRKXP   SINK_XP        VSS          VSS        rhigh w=0.5u l=507.3u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNKXN1 XN NSINK SINK_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKXN1 XN NSINK SINK_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=3.25 l=0.5 c=0 form=inner
-XMNKXN2 XN NSINK SINK_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMNKXN2 XN NSINK SINK_XN VSS sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 XRKXN   SINK_XN        VSS          VSS        rhigh w=0.5u l=507.3u
 
 * ----------------------------------------------------------------------------

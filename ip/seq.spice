@@ -30,17 +30,17 @@ CRSTN  RSTN   VSS  5f   ; wire-load estimate with cell input
 * The two inverters put HOLD_SEQ and READY_SEQ on the cut supply, so both
 * outputs fall with VDDD in power-down.
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN1 HOLD_B HOLD_A VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN1 HOLD_B HOLD_A VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP1   HOLD_B    HOLD_A  VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum logic
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN2 HOLD_SEQ HOLD_B VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN2 HOLD_SEQ HOLD_B VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP2   HOLD_SEQ  HOLD_B  VDDD VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; wire to power
 
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN3 READY_B READY_A VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN3 READY_B READY_A VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP3   READY_B   READY_A VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum logic
 * elt a=0.85 l=0.13 c=0 form=inner
-XMN4 READY_SEQ READY_B VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.6920p pd=3.4000u ps=6.8400u
+XMN4 READY_SEQ READY_B VSS VSS sg13_lv_nmos w=3.6365u l=0.13u ad=0.7225p as=1.9720p pd=3.4000u ps=7.1600u
 XMP4   READY_SEQ READY_B VDDD VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; wire to power
 
 CHOLD  HOLD_SEQ  VSS 10f  ; wire-load estimate to power

@@ -28,7 +28,7 @@ import sys
 from dataclasses import dataclass
 
 ALPHA = 0.05
-E_MIN = 0.30      # um, contacted outer diffusion ring
+E_MIN = 0.34      # um, contacted outer diffusion ring, as drawn
 S_OVER_L_MIN = 6.5
 
 

@@ -282,7 +282,7 @@ def scan_multiplier(files):
 GOOD = """\
 .subckt pair D1 D2 G S B
 * elt a=3.25 l=0.5 c=0 form=inner  fold sink
-XMN1 D1 G S B sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u
+XMN1 D1 G S B sg13_lv_nmos w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u
 * elt a=4 l=0.5 c=0 form=ps  chopper
 XMN2 D2 G S B sg13_lv_nmos w=17.0298u
 + l=0.5u ad=16.0000p as=16.0000p
@@ -313,10 +313,10 @@ def test_scan_accepts_tool_lines(tmp_path):
      "* elt a=3.25 l=0.5 c=0 form=inner\n\n", "no '* elt' comment"),
     ("w=14.0297u", "w=14.1u", "w = 14.1000"),
     ("w=14.0297u", "w=14.0297n", "w = 0.0140"),
-    ("as=5.4600p", "as=5.4600u", "as = "),
+    ("as=6.2424p", "as=6.2424u", "as = "),
     ("l=0.5u ad=10", "l=0.6u ad=10", "l = 0.6u"),
-    ("ps=19.4000u", "ps={p}", "ps missing"),
-    ("ps=19.4000u", "ps=19.4000u m=2", "carries m="),
+    ("ps=19.7200u", "ps={p}", "ps missing"),
+    ("ps=19.7200u", "ps=19.7200u m=2", "carries m="),
     ("form=ps  chopper", "form=square", "garbled elt comment"),
     ("+ pd=16.0000u", "+ pd=18.0000u", "pd = 18.0000"),
 ])
@@ -331,8 +331,9 @@ def test_scan_finds_small_ring(tmp_path):
     text = GOOD.replace("* elt a=3.25 l=0.5 c=0", "* elt a=3 l=0.5 c=0")
     elt = Elt(a=3.0, l=0.5)
     ad, as_, pd, ps = elt.junctions()
-    text = text.replace("w=14.0297u l=0.5u ad=10.5625p as=5.4600p pd=13.0000u ps=19.4000u",
+    text = text.replace("w=14.0297u l=0.5u ad=10.5625p as=6.2424p pd=13.0000u ps=19.7200u",
                         f"w={elt.w():.4f}u l=0.5u ad={ad:.4f}p as={as_:.4f}p pd={pd:.4f}u ps={ps:.4f}u")
+    assert "w=14.0297u" not in text
     _, faults = scan_nmos(write_netlist(tmp_path, text))
     assert len(faults) == 1 and "s/L = 6.00" in faults[0]
 
