@@ -12,10 +12,11 @@ all: seq
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # what the tests and measurements import
 deps:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 test: deps seq
 	python3 -m pytest -q tests
