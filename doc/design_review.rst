@@ -175,19 +175,19 @@ Figures name the run that made them.
        event at the edge, and goes with a maximum step of 1 us or 50 ns.
        Every transient deck limits the step to 50 ns.
      - every transient row of ``signoff run`` at every corner and sample
-     - @@R1@@
+     - open: with the limit, 3 of 36 transient runs still stop, all at ss_cold (gain, chop samples 2 and 5); pending
    * - R2
      - Gate-at-VSS pseudo-resistors spread from 4.6 MOhm to 0.44 GOhm, so
        noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
-     - @@R2FIX@@
+     - The pseudo-resistors take their gate from a replica of VCMI at a small set current (bias port PSEUDO_GATE), 352 MOhm at tt. The input pair is 160 um2 in 1 um fingers, and the VCMI replica uses the pair's fingers (``doc/failures.rst`` items 30 to 33).
      - ``noise_10k``, ``gp_shift``; noise bench group table
-     - @@R2@@
+     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points; gp_shift pending, the bench reads 15 to 205 mV from unsettled operating points (item 33)
    * - R3
      - RRL integrator with a DC gain of about 2, so offset reaches 278 uV
        and ripple 529 mVpp, and pm_rrl has no crossing.
-     - @@R3FIX@@
+     - A cascoded gm-C integrator with a 40 um2 PMOS pair, chopped pair and sinks, 53 dB of DC gain at tt (``doc/failures.rst`` items 12 and 34 to 38). rrl_overshoot is taken from the mismatch wake runs.
      - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
-     - @@R3@@
+     - ripple met where runs finish (2.4 to 10.1 mVpp), two ss_cold samples stopped; offset 32 to 233 uV, from the signal path (item 41); pm_rrl 88.1 deg at ss_cold, no crossing at tt and ff_hot (item 37); pending
    * - R4
      - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
        gain at +5 mV is 2.5 % low.
@@ -195,7 +195,7 @@ Figures name the run that made them.
        PTAT reference near 0.2 V (``doc/failures.rst`` items 27 and 28).
        The cascode has 292 mV at ss_cold at zero input.
      - new row ``gain_range`` (+5 to +4 mV, wake bench), ``a0``
-     - @@R4@@
+     - fixed; gain_range 32.18, 32.15 and 32.15 dB; a0 98.5, 99.6 and 91.3 dB at tt, ss_cold and ff_hot
    * - R5
      - At ss_cold the output still falls 0.11 mV a period at the end of the
        wake deck, so settling taken from the last two periods is early.
@@ -203,31 +203,31 @@ Figures name the run that made them.
        over its last five periods. Cpf is now Cfb's twin, which raised the
        input impedance from 75 to 140 MOhm at tt (wake bench).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
-       ``doc/failures.rst`` item 30
-     - @@R5@@
+       ``doc/failures.rst`` item 42
+     - met; wakeup 1.0, 0.95 and 1.0 ms at tt, ss_cold and ff_hot; wakeup_mm 1.0 ms worst of 6 samples at +5 and -5 mV; wakeup_pulse 0.98 ms
    * - R6
      - Power-down current counted from VDD alone; the PFL's VCM clamps leak
        7.8 nA at ff_hot.
      - The supply bench sums VDD, VCM, PD and CLK. The PFL's output-side
        clamps are stacks of three ELTs.
      - ``i_pd`` at ff_hot
-     - @@R6@@
+     - met, 9.8 nA at ff_hot from all four pins (VDD 6.2, VCM 1.8, PD 1.2, CLK 0.6)
    * - R7
      - The swapped Cfb and Cpf pull the outputs by about 76 mVpp at each
        chopper edge at +5 mV, unseen at zero input.
      - Printed as the stretch row ``glitch_range`` from the wake bench at
        +5 mV. Not yet reduced.
      - ``glitch_range`` (stretch)
-     - @@R7@@
+     - printed, 69.0, 80.0 and 59.0 mVpp at tt, ss_cold and ff_hot; not reduced (``doc/failures.rst`` item 40)
    * - R8
      - Start-up 350 us at ss_cold; A0 72.2 dB at ss_cold, and 78.3 dB in a
        block run against 116.5 dB in the sign-off bench at ff_hot.
      - The held-phase gain at ff_hot is 79.5 dB from 300 Hz to 2 kHz and
        rises below 100 Hz to 123 dB, a doublet of the gain boosters, so
        the block run read the plateau and the bench the boosted DC gain.
-       The cascode fix of R4 raised a0 at ss_cold. @@R8FIX@@
+       The cascode fix of R4 raised a0 at ss_cold. The start-up is not traced yet.
      - ``a0``, ``startup``
-     - @@R8@@
+     - a0 met; startup pending, 350 us at every corner
    * - R9
      - The stab bench repeats the wiring of riegel_analog and could drift
        from it.

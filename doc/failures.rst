@@ -94,9 +94,13 @@ the stop is taken as a path-dependent Newton failure of the long step. Every
 transient deck therefore limits the step to 50 ns, which took this deck
 through, as it did four stopped runs of the first landing. It
 costs about 1.8 times the CPU time of the unlimited step (start bench at tt,
-122 s against 67 s for 1 ms). Open until every run of the sign-off finishes;
-a run that still stops is listed in ``signoff/pending`` with its corner and
-time.
+122 s against 67 s for 1 ms). In the sign-off run of this landing, with the
+RRL, bias and OTA of this landing and the drawn cells extracted, three of
+the 36 transient runs still stopped in the same way, all at ss_cold: gain
+at 0.7 ms and the chop bench's mismatch samples 2 and 5 at 0.5 and 0.7 ms.
+The limit is kept, because the first landing lost 12 runs without it, but
+it does not carry every run. Open; the stopped runs stand in
+``signoff/pending``.
 
 9. HOLD gates drawing current in power-down
 -------------------------------------------
@@ -396,3 +400,47 @@ through, so the stop is the edge-dependent failure of item 8 and not a
 fault of the RRL. The RRL figures of this landing come from decks run by
 hand with a 50 ns maximum step.
 
+
+39. Input impedance set by a Cpf short of Cin's charge
+------------------------------------------------------
+With Cpf = 218 fF the PFL returned about 85 % of the charge that Cin draws,
+the input impedance was 75 MOhm at tt, and the electrode's 51 kOhm with its
+47 nF added a tail of about 0.15 mV at the output after wake-up. A Cpf of
+257 fF overshot and gave -599 MOhm (scratch wake run at tt). Cpf is now
+drawn as Cfb's twin, 240 fF, and the input impedance is 140 MOhm at tt
+(wake bench). Fixed.
+
+40. Output still moving at the end of the wake deck
+---------------------------------------------------
+With the drift check of the wake measurement, the wake bench at tt gives no
+wake-up time: after READY the period-averaged output at +5 mV falls by about
+0.45 mV over 1.2 ms, 0.18 mV over the last five periods before 2.4 ms. The
+electrode tail at 140 MOhm accounts for about 0.01 mV of it. Scratch runs
+at tt, which ran without the sequencer's image and so without HOLD, showed
+the bias nodes still to 20 uV, the RRL integrator's differential voltage
+moving with the output, and half the drift gone with the RRL's output
+opened. The RRL sees the signal-dependent chopper-edge glitch (the
+``glitch_range`` row, about 70 mVpp at +5 mV) as ripple and slowly moves
+its correction. Open with the glitch (review finding R7).
+
+41. Residual offset of the signal path
+--------------------------------------
+With the new RRL the ripple of every mismatch sample that finished is
+within 2.4 to 10.1 mVpp, but the residual offset is 32 to 233 uV at every
+corner (sign-off run of this landing). In one sample run by hand at tt the
+offset stayed at 171 uV with the RRL's output opened, against 199 uV with
+it, so the offset is made in the signal path and not by the RRL. Likely
+sources are the charge injection of the input and feedback choppers and
+the mismatch of the PFL's switches, which the RRL does not see because it
+is DC at the output. Not traced yet.
+
+42. Long wake run at ss_cold
+----------------------------
+The wake deck was run once outside CI at ss_cold for 15 ms at a steady
++5 mV, with this landing's circuit (a copy of the sign-off deck with the
+longer stop time, 50 ns step limit). ngspice stopped it with 'timestep too small' at
+9.2 ms, the edge failure of item 8. Over the 9.2 ms, READY rose at 1.0 ms
+and the period-averaged output fell from 202.47 mV at 1.6 ms to 202.22 mV
+at 8.7 ms, a tail of 0.25 mV that slows with time. The wake-up time judged
+up to 2.4, 5.0 and 9.2 ms is 0.95 ms each time, so the 2.4 ms deck of the
+sign-off gives the same figure as the long run.

@@ -8,8 +8,10 @@ the dose that an implant takes near a radiotherapy field. The macro has a power-
 pin and a defined wake-up. It uses sg13_lv devices only, on one 1.08 to 1.32 V
 supply, from 0 to 70 C.
 
-This landing is the first cut of the whole macro on transistors. It is not drawn, and
-corners, mismatch and most rows of the specification are still open (section 4).
+This landing closes part of the corners and mismatch runs and draws the first
+cells of the core. The input choppers, the feedback chopper, the CMFB and the OTA
+are drawn in Magic and simulated as extracted in every bench. The other blocks are
+schematics. Rows still open stand in `signoff/pending` with their reasons.
 
 ## 1. Design
 
@@ -92,7 +94,30 @@ each simulated millisecond in this run, with eight runs sharing eight cores. The
 chop decks (2.1 and 2.0 ms) took about 135 s each and the wake deck (2.4 ms) 154 s.
 The whole specification check took 428 s in that run.
 
-## 3. Set-up
+## 3. Layout
+
+The input chopper, the feedback chopper, the CMFB and the OTA are drawn by Magic Tcl
+scripts in `layout/` (`make layout`), with every ELT drawn by the project's own
+procedure. The drawn cells cover the areas below (`doc/layout.rst`).
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| chop_in | 34.9 x 14.7 | 513 |
+| chop_fb | 21.5 x 12.6 | 271 |
+| cmfb | 99.9 x 29.7 | 2,971 |
+| ota | 543.8 x 46.6 | 25,342 |
+| drawn core | | 29,097 |
+
+![drawn cells](doc/layout_core.png)
+
+Both DRC decks pass but for the kit's rule Gat.f, which no ring gate can meet, and
+netgen matches each cell with the ELT widths within 10 %. Both items stand in
+`signoff/pending` with 'tool:' reasons, because signoff runs Gat.f and holds widths
+to 1 %; `make layout-check` is the project's stand-in. The netlist that the benches
+simulate is Magic's capacitance extraction with each ELT's width recomputed by
+Giraldo's model from its drawn ring.
+
+## 4. Set-up
 
 The project needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Python 3
 with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
@@ -116,7 +141,7 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does all of it on a clean clone.
 Items not yet met or built stand in `signoff/pending`, each with its reason.
 
-## 4. Departures from the plan
+## 5. Departures from the plan
 
 The following changes were made against the architecture, for the reasons given.
 
@@ -132,8 +157,16 @@ The following changes were made against the architecture, for the reasons given.
 | bias uses rppd, not rhigh | smaller spread of the reference current over corners |
 | Switch bodies sit at VSS, not at VCM | the switches meet ron_in at every corner with their bodies at VSS |
 | Transient benches start in power-down | the sequencer is reset only by a PD or BIAS_OK edge |
+| The pseudo-resistors' gate comes from a replica of VCMI (new bias port PSEUDO_GATE) | the gate at VSS let their resistance spread from 4.6 MOhm to 0.44 GOhm |
+| Input pair of 160 um2 in 1 um fingers, VCMI replica with the same fingers | lower gate current against the pseudo-resistors, and VCMI at the pair's own Vsg |
+| PMOS gain boosters on a replica, cascode sources at a PTAT reference | the NMOS boosters starved the cascode at ss_cold |
+| Cascoded gm-C RRL integrator with chopped pair and sinks | the first integrator had a DC gain of about 2 |
+| Cpf drawn as Cfb's twin, 240 fF | the input impedance rose from 75 to 140 MOhm at tt |
+| The PFL's output-side clamps are stacks of three ELTs | single clamps let 7.8 nA from VCM in power-down at ff_hot |
 
-## 5. Documents
+## 6. Documents
 
-`doc/design_review.rst` holds the review items with the runs that cover them, and
-`doc/failures.rst` each design failure met on the way with its cause and fix.
+`doc/design_review.rst` holds the review items with the runs that cover them,
+`doc/failures.rst` each design failure met on the way with its cause and fix,
+`doc/layout.rst` the drawn cells with their checks and ELT widths, and
+`doc/crossings.rst` the shortest benches at the corner crossings.
