@@ -55,44 +55,65 @@ which the comment line above the device gives.
 
 ## 2. Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C).
-All figures in the table below come from `signoff run signoff/riegel.toml` of this
-landing (report in `build/signoff/riegel/`), on the schematic with junction areas and
-estimated wire loads. A dash marks a run that
-ngspice stopped with 'timestep too small' at a clock edge (item 8 of
-`doc/failures.rst`), and an empty cell a corner that the row does not ask for.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot
+(1.32 V, 70 C, passives bcs). All figures in the table below come from
+`signoff run signoff/riegel.toml` of this landing (report in `build/signoff/riegel/`).
+Every bench simulates the whole macro with the input chopper, the feedback chopper,
+the CMFB and the OTA as drawn and extracted (core extracted), and the other blocks
+as schematics with junction areas and estimated wire loads. The ron bench simulates
+the extracted input chopper alone. A dash marks a run that ngspice stopped with
+'timestep too small' at a clock edge (item 8 of `doc/failures.rst`), and an empty
+cell a corner that the row does not ask for. Ranges cover the mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 31.5 to 32.5 dB | 31.99 | | | met |
-| Gain (gain) | 31.5 to 32.5 dB | 31.99 | - | 31.80 | pending |
-| Input noise at 10 kHz, held-phase .noise estimate | 80 nV/rtHz | 198 | 115 | 351 | pending |
-| Integrated noise 0.5 to 250 Hz, estimate (stretch) | 1.2 uVrms | 2.86 | 1.69 | 5.04 | missed |
-| Residual offset, 6 mismatch samples | 20 uV | 86 to 173 | 59 to 133 | 104 to 278 | pending |
-| Output ripple, 6 mismatch samples | 20 mVpp | 12 to 529 | 15 to 177 | 26 to 400 | pending |
-| Wake-up at +5 mV | 2 ms | 0.95 | - | 1.20 | pending |
-| Power-down current | 20 nA | | | 6.2 | met |
-| Active current | 20 uA | - | | | pending |
-| Differential loop phase margin | 60 deg | 93.5 | 92.0 | 98.4 | met |
-| CMFB loop phase margin | 45 deg | 64.6 | 70.9 | 59.8 | met |
-| RRL loop phase margin | 45 deg | none | none | none | pending |
-| Reference start-up | 250 us | - | 350 | - | pending |
-| Input chopper on-resistance | 4.5 kOhm | 0.25 | 0.92 | 0.14 | met |
-| Input impedance at +5 mV | 25 MOhm | 75 | - | 66 | pending |
-| Shift of GP from VCMI | 20 mV | 0.49 | 125 | 0.45 | pending |
-| OTA open-loop gain | 80 dB | 87.6 | 72.2 | 116.5 | pending |
+| Gain, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.18 | | | met |
+| Gain (gain) | 31.5 to 32.5 dB | 32.18 | - | 32.15 | pending |
+| Input noise at 10 kHz, held-phase .noise estimate | 80 nV/rtHz | 56.4 | 55.9 | 64.2 | met |
+| Integrated noise 0.5 to 250 Hz, estimate (stretch) | 1.2 uVrms | 0.84 | 0.84 | 0.95 | met |
+| Residual offset, 6 mismatch samples | 20 uV | 34 to 233 | 32 to 88, 2 - | 32 to 231 | pending |
+| Output ripple, 6 mismatch samples | 20 mVpp | 2.7 to 5.1 | 3.0 to 10.1, 2 - | 2.4 to 4.0 | pending |
+| Wake-up at +5 mV | 2 ms | 1.00 | 0.95 | 1.00 | met |
+| Power-down current, all pins | 20 nA | | | 9.8 | met |
+| Active current | 20 uA | 13.2 | | | met |
+| Differential loop phase margin | 60 deg | 91.0 | 89.3 | 90.5 | met |
+| CMFB loop phase margin | 45 deg | 62.7 | 65.3 | 59.6 | met |
+| RRL loop phase margin | 45 deg | none | 88.1 | none | pending |
+| Reference start-up | 250 us | 350 | 350 | 350 | pending |
+| Input chopper on-resistance, extracted | 4.5 kOhm | 0.25 | 0.92 | 0.14 | met |
+| Input impedance at +5 mV | 25 MOhm | 172 | 182 | 152 | met |
+| Shift of GP from VCMI | 20 mV | 112.8 | 15.1 | 204.6 | pending |
+| OTA open-loop gain | 80 dB | 98.5 | 99.6 | 91.3 | met |
+| Gain from +5 to +4 mV (gain_range) | 31.5 to 32.5 dB | 32.18 | 32.15 | 32.15 | met |
+| Edge glitch at +5 mV (glitch_range, stretch) | 20 mVpp | 69.0 | 80.0 | 59.0 | missed |
+| Wake-up at +5 and -5 mV, 6 mismatch samples | 2 ms | 0.98 to 1.00 | | | met |
+| Wake-up after a 20 us PD pulse | 2 ms | 0.98 | | | met |
+| RRL overshoot after HOLD release, 6 samples | 20 % | 1.6 to 2.3 | | | met |
 
-The offset and ripple ranges cover the samples that finished (11 of 18). The
-operating points of the noise, stab, chop and start benches converged only through
-ngspice's transient fallback, so their held-phase figures are provisional (item 16
-of `doc/failures.rst`). The model,
-the sequencer's sign-off benches and its flow are not built yet, so their rows are
-pending. The active current at ff_hot, outside its row's corner, was 20.3 uA.
+The operating points of the noise and stab benches converge only through ngspice's
+transient fallback, so GP and GN are not settled there: the noise figures are
+provisional, and the GP shift reads far above the 2.8 mV (tt) and -12.7 mV (ff_hot)
+of settled operating points in scratch decks (items 33 and 37 of
+`doc/failures.rst`). The same cause leaves the held RRL loop without a crossing at
+tt and ff_hot. The model, the sequencer's sign-off benches and its flow are not
+built yet, so their rows are pending.
 
-A transient of the whole macro, sequencer included, took about 65 s of wall time for
-each simulated millisecond in this run, with eight runs sharing eight cores. The gain and
-chop decks (2.1 and 2.0 ms) took about 135 s each and the wake deck (2.4 ms) 154 s.
-The whole specification check took 428 s in that run.
+Every transient deck limits the step to 50 ns (item 8 of `doc/failures.rst`). The
+table below gives each bench's wall time a run in this sign-off run, with eight to
+ten runs sharing eight cores. The specification check took 3,230 s, so the whole
+of CI is about 55 minutes and misses its 30 minute aim.
+
+| Bench | Simulated | Runs | Wall time a run (s) |
+|---|---|---|---|
+| gain | 2.1 ms | 3 | 433 mean, 570 most |
+| chop | 2.0 ms | 18 | 508 mean, 834 most |
+| wake | 3.2 ms | 3 | 973 mean, 1,113 most |
+| wake_mm | 4.0 ms | 7 | 1,038 mean, 1,091 most |
+| supply | 2.2 ms | 2 | 566 |
+| start | 1.0 ms | 3 | 257 mean, 283 most |
+| stab | .ac, 14 analyses | 3 | 375 mean, 505 most |
+| noise | .noise | 3 | 134 mean, 182 most |
+| ron | .op | 3 | under 1 |
 
 ## 3. Layout
 
