@@ -100,8 +100,9 @@ built yet, so their rows are pending.
 
 Every transient deck limits the step to 50 ns (item 8 of `doc/failures.rst`). The
 table below gives each bench's wall time a run in this sign-off run, with eight to
-ten runs sharing eight cores. The specification check took 3,230 s, so the whole
-of CI is about 55 minutes and misses its 30 minute aim.
+ten runs sharing eight cores. The specification check took 3,230 s. `.ci/run` on a
+clean clone with an empty HOME took 54 minutes (exit 0), which misses its 30 minute
+aim.
 
 | Bench | Simulated | Runs | Wall time a run (s) |
 |---|---|---|---|
@@ -119,15 +120,16 @@ of CI is about 55 minutes and misses its 30 minute aim.
 
 The input chopper, the feedback chopper, the CMFB and the OTA are drawn by Magic Tcl
 scripts in `layout/` (`make layout`), with every ELT drawn by the project's own
-procedure. The drawn cells cover the areas below (`doc/layout.rst`).
+procedure. The drawn cells cover the areas below, as `signoff run signoff/core.toml`
+of this landing measures them.
 
-| Cell | Size (um) | Area (um2) |
-|---|---|---|
-| chop_in | 34.9 x 14.7 | 513 |
-| chop_fb | 21.5 x 12.6 | 271 |
-| cmfb | 99.9 x 29.7 | 2,971 |
-| ota | 543.8 x 46.6 | 25,342 |
-| drawn core | | 29,097 |
+| Cell | Area (um2) |
+|---|---|
+| chop_in | 512 |
+| chop_fb | 270 |
+| cmfb | 2,971 |
+| ota | 31,047 |
+| drawn core | 34,800 |
 
 ![drawn cells](doc/layout_core.png)
 
