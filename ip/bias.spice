@@ -105,6 +105,10 @@ XMPR    VCMI      VCMI    VCMI_SOURCE VCMI_SOURCE sg13_lv_pmos w=40u l=1u ng=4 a
 XMNV1C VCMI NCASCODE VCMI_MIRROR VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
 * elt a=1.95 l=0.3 c=0 form=inner
 XMNV1 VCMI_MIRROR NGATE VSS VSS sg13_lv_nmos w=8.3458u l=0.3u ad=3.8025p as=3.9304p pd=7.8000u ps=12.9200u
+* VCMI decoupling, 5.9 pF of gate and 3 nA of gate leakage at tt. In HOLD
+* the clamps tie GP, GN to VCMI, and each feedback-chopper edge kicked VCMI
+* by 13 mV through them, beyond the 1 % start-up band (failures item 43).
+XMPD    VDDA      VCMI    VDDA      VDDA      sg13_lv_pmos w=100u l=5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 
 * ----------------------------------------------------------------------------
 * Pseudo-resistor gate
