@@ -583,3 +583,49 @@ def read_noise_summary(path):
     if not all(math.isfinite(value) for value in values):
         raise ValueError(f"{path}: value that is not finite")
     return names, values
+
+
+def subckt_devices(path, name):
+    """Subcircuit instances of one .subckt in a SPICE file, by lower-case name.
+
+    Each entry is (nets, model), lower case, with parameters dropped. Lines
+    continued with '+' are joined and comments are dropped. A file without
+    the subcircuit, or a subcircuit without instances, is an error.
+    """
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    logical = []
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for raw in handle:
+            line = raw.split(";", 1)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                if not logical:
+                    raise ValueError(f"{path}: continuation line with nothing to continue")
+                logical[-1] += " " + line[1:]
+            else:
+                logical.append(line)
+    devices, found, inside = {}, False, False
+    for line in logical:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            if inside and found:
+                raise ValueError(f"{path}: subcircuit {name} defined twice")
+            found = found or inside
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("x"):
+            fields = [word.lower() for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                raise ValueError(f"{path}: garbled instance line {line!r}")
+            if key in devices:
+                raise ValueError(f"{path}: instance {key} twice in {name}")
+            devices[key] = (fields[:-1], fields[-1])
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {name}")
+    if not devices:
+        raise ValueError(f"{path}: subcircuit {name} holds no instance")
+    return devices

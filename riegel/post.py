@@ -12,6 +12,7 @@ rests on a doubtful run is printed with a note on stderr.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,16 +28,22 @@ RUN_LOG   = "run.log"
 FALLBACK  = "Transient op started"
 
 # Device groups of the noise table, searched in order on the device path.
-# Devices of no group count as other.
+# The OTA's devices join their group by their nets (ota_groups), because
+# the drawn OTA's extracted devices carry no names. Devices of no group
+# count as other.
 NOISE_GROUPS = (
-    ("input_pair",       r"(^|\.)xota\.xmpi[pn]\."),
-    ("fold_sinks",       r"(^|\.)xota\.(xmns[pn]\d+|xrs[pn]|xmnr|xrr\d+)\."),
-    ("top_sources",      r"(^|\.)xota\.xmpt[ab]\d+\."),
-    ("cascodes",         r"(^|\.)xota\.(xmnc[pn]|xmpc[pn]|xmng[pn]|xrg|xmpcr|xrtop|xmnb|xrb|xmpl[pn])\."),
-    ("pseudo_resistors", r"(^|\.)xcap\.xmr[pn]\."),
-    ("rrl",              r"(^|\.)xrrl\."),
-    ("switches",         r"(^|\.)(xchin|xchfb|xpfl)\.xm\d+\.|(^|\.)xota\.(xmnc\d+|xmpc\d+|xmnh)\.|(^|\.)xcap\.xm\d+\."),
+    ("input_pair",        None),
+    ("fold_sinks",        None),
+    ("top_sources",       None),
+    ("cascodes",          None),
+    ("boosters_and_bias", None),
+    ("pseudo_resistors",  r"(^|\.)xcap\.xmr[pn]\."),
+    ("rrl",               r"(^|\.)xrrl\."),
+    ("switches",          r"(^|\.)(xchin|xchfb)\.x[^.]+\.|(^|\.)(xpfl|xcap)\.xm\d+\."),
 )
+OTA_CLOCKS = {"ph1", "ph1b", "ph2", "ph2b", "hold"}
+CELLS      = "cells.spice"
+OTA_DEVICE = re.compile(r"(^|\.)xota\.(x[^.]+)\.")
 READY_LAG = 2         # periods from HOLD release to READY, N_READY of the sequencer
 
 
@@ -273,16 +280,89 @@ def stab(args):
     return figures
 
 
+def ota_groups(devices):
+    """Noise group of each OTA instance from its nets, drawn or schematic alike."""
+    # Magic may name an ELT's inner diffusion either drain or source, so
+    # both ends of the channel count.
+    folds, outputs, rails = {"xp", "xn"}, {"outp", "outn"}, {"vss", "vdda"}
+    sink_sources = set()
+    for nets, model in devices.values():
+        if model == "sg13_lv_nmos" and len(nets) == 4 and nets[1] not in OTA_CLOCKS | {"gp", "gn"}:
+            channel = {nets[0], nets[2]}
+            if channel & folds:
+                sink_sources |= channel - folds - rails
+    # A drawn degeneration resistor comes in segments, so its inner nets
+    # join the sink's source until they reach a transistor or a rail.
+    mos_nets = {net for nets, model in devices.values() if model in ("sg13_lv_nmos", "sg13_lv_pmos")
+                for net in nets}
+    resistors = [set(nets) for nets, model in devices.values() if model in ("rppd", "rhigh", "rsil")]
+    grown = True
+    while grown:
+        grown = False
+        for nets in resistors:
+            if nets & sink_sources and not nets - rails <= sink_sources:
+                added = nets - rails - sink_sources - mos_nets
+                grown = grown or bool(added)
+                sink_sources |= added
+    groups = {}
+    for name, (nets, model) in devices.items():
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if len(nets) != 4:
+                raise PostError(f"OTA device {name} has {len(nets)} nets, four are expected")
+            channel, gate = {nets[0], nets[2]}, nets[1]
+            if gate in OTA_CLOCKS:
+                group = "switches"
+            elif gate in ("gp", "gn"):
+                group = "input_pair"
+            elif gate == "vctrl":
+                group = "top_sources"
+            elif channel & folds:
+                group = "fold_sinks"
+            elif channel & outputs:
+                group = "cascodes"
+            else:
+                group = "boosters_and_bias"
+        else:
+            group = "fold_sinks" if sink_sources & set(nets) else "boosters_and_bias"
+        groups[name] = group
+    return groups
+
+
+def noise_groups(path):
+    """NOISE_GROUPS with the OTA's instances of cells.spice filled in, and those names."""
+    try:
+        devices = measure.subckt_devices(path, "ota")
+    except ValueError as error:
+        raise PostError(str(error)) from None
+    members = {}
+    for name, group in ota_groups(devices).items():
+        members.setdefault(group, []).append(name)
+    patterns = []
+    for group, fixed in NOISE_GROUPS:
+        parts = [fixed] if fixed else []
+        if group in members:
+            names = "|".join(sorted(map(re.escape, members[group])))
+            parts.append(rf"(^|\.)xota\.({names})\.")
+        patterns.append((group, "|".join(parts) or r"(?!)"))
+    return patterns, set(devices)
+
+
 def noise(args):
     """Spot and folded noise, worst phase; group shares of the phase with the worst spot."""
     spots, sums, groups = [], [], []
+    groups_of_cells, ota_names = noise_groups(folder_file(CELLS))
     for phase in args.phases:
         freq, inoise = table(f"noise_{phase}.txt", ("frequency", "inoise"))
         inoise = real("inoise", inoise)
         spots.append(measure.density_at(freq, inoise, F_SPOT))
         sums.append(measure.fold_noise(freq, inoise, args.f_chop, *args.band))
         path = folder_file(f"noise_groups_{phase}.raw")
-        shares, density = measure.noise_shares(*measure.read_noise_summary(path), NOISE_GROUPS)
+        names, values = measure.read_noise_summary(path)
+        strangers = sorted({match.group(2) for match in map(OTA_DEVICE.search, names)
+                            if match and match.group(2) not in ota_names})
+        if strangers:
+            raise PostError(f"{path}: OTA devices {', '.join(strangers)} are not in {CELLS}")
+        shares, density = measure.noise_shares(names, values, groups_of_cells)
         if abs(density / spots[-1] - 1) > 0.01:
             raise PostError(f"{path}: {density * 1e9:.4g} nV/rtHz at 10 kHz against "
                             f"{spots[-1] * 1e9:.4g} from the sweep, not the same operating point")

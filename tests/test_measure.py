@@ -560,3 +560,21 @@ def test_noise_summary_garbled(tmp_path):
     path.write_text("frequency inoise\n1 2\n")
     with pytest.raises(ValueError, match="not an ngspice raw file"):
         measure.read_noise_summary(path)
+
+
+def test_subckt_devices(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt a X Y\nXM1 X Y VSS VSS sg13_lv_nmos w=1u\n+ l=1u\n.ends a\n"
+                    ".subckt b X\nXR1 X VSS VSS rppd l=2u ; segment\n.ends b\n")
+    assert measure.subckt_devices(str(path), "b") == {"xr1": (["x", "vss", "vss"], "rppd")}
+    assert measure.subckt_devices(str(path), "A")["xm1"] == (["x", "y", "vss", "vss"], "sg13_lv_nmos")
+    with pytest.raises(ValueError, match="no subcircuit c"):
+        measure.subckt_devices(str(path), "c")
+    path.write_text(".subckt a X\nXM1 X\n.ends a\n")
+    with pytest.raises(ValueError, match="garbled instance line"):
+        measure.subckt_devices(str(path), "a")
+    path.write_text(".subckt a X\n.ends a\n")
+    with pytest.raises(ValueError, match="holds no instance"):
+        measure.subckt_devices(str(path), "a")
+    with pytest.raises(ValueError, match="no such file"):
+        measure.subckt_devices(str(tmp_path / "none.spice"), "a")

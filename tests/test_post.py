@@ -375,7 +375,33 @@ def test_stab_real_loop_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------------
+OTA_CELLS = """* cells of a test macro
+.subckt ota GP GN OUTP OUTN VCTRL XP XN IBOTA PH1 PH1B PH2 PH2B HOLD VDDA VSS
+XMPIP XP GP TAIL TAIL sg13_lv_pmos w=160u l=1u
+XMPIN XN GN TAIL TAIL sg13_lv_pmos w=160u l=1u
+.ends ota
+"""
+
+# Named as Magic names them: the sink's inner diffusion comes out as its
+# source, and its degeneration in two segments.
+DRAWN_OTA = """.subckt ota GP GN OUTP OUTN VCTRL XP XN IBOTA PH1 PH1B PH2 PH2B HOLD VDDA VSS
+X1 XP GP a_1# a_1# sg13_lv_pmos w=160u l=1u
+X2 a_2# a_3# XP VSS sg13_lv_nmos
++ w=14u l=0.5u
+X3 a_2# a_4# VSS rppd l=16u w=0.5u
+X4 a_4# VSS VSS rppd l=16u w=0.5u
+X5 XP PH1 a_5# VSS sg13_lv_nmos w=8u l=0.13u ; chopper
+X6 OUTP a_6# a_5# VSS sg13_lv_nmos w=28u l=1u
+X7 a_7# VCTRL VDDA VDDA sg13_lv_pmos w=1u l=5u
+X8 a_8# VSS VSS rppd l=28u w=0.5u
+X9 a_6# a_5# a_9# a_9# sg13_lv_pmos w=2u l=2u
+C1 XP VSS 1f
+.ends ota
+"""
+
+
 def noise_files(folder, density1=60e-9, density2=30e-9, log="Note: Starting dynamic gmin stepping\n"):
+    (folder / "cells.spice").write_text(OTA_CELLS)
     freq = np.geomspace(0.1, 1e6, 71)
     write_table(folder / "noise_phase1.txt", {"frequency": freq, "inoise": density1 * np.ones_like(freq)})
     write_table(folder / "noise_phase2.txt", {"frequency": freq, "inoise": density2 * np.ones_like(freq)})
@@ -395,7 +421,7 @@ def test_noise(tmp_path):
     assert values["share_input_pair_pct"] == pytest.approx(50.0, rel=1e-6)
     assert values["share_pseudo_resistors_pct"] == pytest.approx(30.0, rel=1e-6)
     assert values["share_rrl_pct"] == pytest.approx(20.0, rel=1e-6)
-    for group in ("fold_sinks", "top_sources", "cascodes", "switches", "other"):
+    for group in ("fold_sinks", "top_sources", "cascodes", "boosters_and_bias", "switches", "other"):
         assert values[f"share_{group}_pct"] == 0
     assert values["op_fallbacks"] == 0
     assert "transient" not in result.stderr
@@ -416,6 +442,21 @@ def test_noise_reports_fallback(tmp_path):
     assert "3 operating points were found only by ngspice's transient fallback" in result.stderr
 
 
+def test_ota_groups_of_drawn_netlist(tmp_path):
+    from riegel import measure, post
+    (tmp_path / "cells.spice").write_text(DRAWN_OTA)
+    groups = post.ota_groups(measure.subckt_devices(str(tmp_path / "cells.spice"), "ota"))
+    assert groups == {"x1": "input_pair", "x2": "fold_sinks", "x3": "fold_sinks", "x4": "fold_sinks",
+                      "x5": "switches", "x6": "cascodes", "x7": "top_sources", "x8": "boosters_and_bias",
+                      "x9": "boosters_and_bias"}
+
+
+def test_noise_ota_device_missing_from_cells_fails(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "cells.spice").write_text(OTA_CELLS.replace("XMPIN", "XMPIX"))
+    assert_fails(run_post(tmp_path, "noise"), "OTA devices xmpin are not in cells.spice")
+
+
 def test_noise_faults(tmp_path):
     noise_files(tmp_path)
     (tmp_path / "run.log").unlink()
@@ -426,6 +467,11 @@ def test_noise_faults(tmp_path):
     noise_files(tmp_path)
     (tmp_path / "noise_groups_phase1.raw").unlink()
     assert_fails(run_post(tmp_path, "noise"), "noise_groups_phase1.raw: no such file")
+    noise_files(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    assert_fails(run_post(tmp_path, "noise"), "cells.spice: no such file")
+    (tmp_path / "cells.spice").write_text(OTA_CELLS.replace("ota", "amplifier"))
+    assert_fails(run_post(tmp_path, "noise"), "no subcircuit ota")
 
 
 # ----------------------------------------------------------------------------
@@ -443,7 +489,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_inputs_fail(tmp_path):
     assert_fails(run_post(None, "noise"), "SIGNOFF_DIR is not set")
-    assert_fails(run_post(tmp_path, "noise"), "noise_phase1.txt: no such file")
+    assert_fails(run_post(tmp_path, "noise"), "cells.spice: no such file")
     t = time_grid(1e-3)
     write_table(tmp_path / "chop.txt", {"time": t, "vdiff": t})
     assert_fails(run_post(tmp_path, "chop", "--window", "0:1e-3"), "no vector vout")
