@@ -2,7 +2,8 @@
 * ota.spice : folded-cascode OTA with output chopper
 * ----------------------------------------------------------------------------
 * PMOS input pair, NMOS fold sinks with rppd degeneration, PMOS top sources
-* driven by VCTRL, output chopper at both cascode sources. Currents at tt:
+* driven by VCTRL, output chopper at the NMOS cascode drains and at the PMOS
+* cascode sources. Currents at tt:
 * tail 4 uA, cascode branches 1 uA each, bias 1 uA, boosters and their
 * reference 1.25 uA.
 
@@ -95,21 +96,26 @@ XMNB CASCODE_P_GATE SINK_GATE BIAS_SOURCE VSS sg13_lv_nmos w=14.0297u l=0.5u ad=
 XRB     BIAS_SOURCE      VSS         VSS      rhigh w=0.5u l=51u
 
 * ----------------------------------------------------------------------------
-* NMOS output chopper and cascodes
+* NMOS cascodes and output chopper
 * ----------------------------------------------------------------------------
-* phase 1 passes XP to the OUTN branch, phase 2 to the OUTP branch
-* elt a=2 l=0.13 c=0 form=ps  chopper
-XMNC1 XP PH1 NCASCODE_N VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
-* elt a=2 l=0.13 c=0 form=ps
-XMNC2 XN PH1 NCASCODE_P VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
-* elt a=2 l=0.13 c=0 form=ps
-XMNC3 XP PH2 NCASCODE_P VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
-* elt a=2 l=0.13 c=0 form=ps
-XMNC4 XN PH2 NCASCODE_N VSS sg13_lv_nmos w=8.2366u l=0.13u ad=4.0000p as=4.0000p pd=8.0000u ps=12.0715u
+* Each fold node keeps its own boosted cascode, and the chopper sits at the
+* cascode drains. With the chopper at the cascode sources a booster offset
+* set the fold node to a different voltage in each phase, and the 10 kHz
+* square wave reached the pair's gates through Cgd as a DC input offset.
 * elt a=6.5 l=1 c=0 form=inner  cascode
-XMNCP OUTP CASCODE_GATE_P NCASCODE_P VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
+XMNCP DRAIN_P CASCODE_GATE_P XP VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=6.5 l=1 c=0 form=inner
-XMNCN OUTN CASCODE_GATE_N NCASCODE_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
+XMNCN DRAIN_N CASCODE_GATE_N XN VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
+* Phase 1 passes XP to OUTN, phase 2 to OUTP. L = 0.3 um as in chop_fb,
+* because the switches pass the outputs.
+* elt a=2 l=0.3 c=0 form=ps  chopper, outputs reach 0.6 V
+XMNC1 DRAIN_P PH1 OUTN VSS sg13_lv_nmos w=8.5458u l=0.3u ad=4.0000p as=4.0000p pd=8.0000u ps=13.1210u
+* elt a=2 l=0.3 c=0 form=ps
+XMNC2 DRAIN_N PH1 OUTP VSS sg13_lv_nmos w=8.5458u l=0.3u ad=4.0000p as=4.0000p pd=8.0000u ps=13.1210u
+* elt a=2 l=0.3 c=0 form=ps
+XMNC3 DRAIN_P PH2 OUTP VSS sg13_lv_nmos w=8.5458u l=0.3u ad=4.0000p as=4.0000p pd=8.0000u ps=13.1210u
+* elt a=2 l=0.3 c=0 form=ps
+XMNC4 DRAIN_N PH2 OUTN VSS sg13_lv_nmos w=8.5458u l=0.3u ad=4.0000p as=4.0000p pd=8.0000u ps=13.1210u
 
 * ----------------------------------------------------------------------------
 * Gain boosters
@@ -125,8 +131,8 @@ XMNCN OUTN CASCODE_GATE_N NCASCODE_N VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500
 XMPBT   BOOST_SOURCE     IBOTA   VDDA   VDDA  sg13_lv_pmos w=12u  l=4u   ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
 * Well on BOOST_SOURCE, no body effect. Vsg of 0.34 to 0.44 V leaves over
 * 0.2 V across each booster and the tail; small gate on the fold node.
-XMPGP   CASCODE_GATE_P   NCASCODE_P BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPGN   CASCODE_GATE_N   NCASCODE_N BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPGP   CASCODE_GATE_P   XP         BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPGN   CASCODE_GATE_N   XN         BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPGR   BOOST_REPLICA    CASCODE_REFERENCE BOOST_SOURCE BOOST_SOURCE sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * The loads are cascoded, because a single ELT's Early voltage of about 1 V
 * held the booster gain near 15. The cascodes hold the mirror's lower

@@ -4,7 +4,7 @@
 # One row, left to right: the bias mirror, the input pair, the fold sinks
 # with their degeneration, the sink replica and the PMOS cascode bias, the
 # cascode reference and the gain boosters with their loads, the NMOS
-# chopper and cascodes, and the PMOS top sources, chopper and cascodes.
+# cascodes and chopper, and the PMOS top sources, chopper and cascodes.
 # Every size comes from ip/ota.spice.
 #
 # The input pair is drawn in four units a device, interleaved ABBA BAAB,
@@ -13,13 +13,14 @@
 # VDDA for the PMOS and VSS for the ELTs. The replica chain XRR1 to XRR6
 # is joined end to end, every other resistor turned over.
 #
-# ELT gates and sources of the sinks and chopper lie in the bottom channel,
-# drains in the top one. The PMOS have their gate contact at the bottom and
+# ELT gates lie in the bottom channel. The sinks, the NMOS cascodes and the
+# chopper send drain and source up. The PMOS have their gate contact at the bottom and
 # send drain and source up, but for XMPCR, the diode of the cascode gate,
-# and XMPGR, the booster replica. CASCODE_GATE_P, CASCODE_GATE_N and
+# and the boosters XMPGP, XMPGN and XMPGR, whose gates sit on the fold
+# nodes and the reference above. CASCODE_GATE_P, CASCODE_GATE_N and
 # CASCODE_P_GATE drive gates below and leave drains above, and
-# BOOST_SOURCE leaves XMPGR below, so they are the nets with buses in both
-# channels. A substrate strip under the row keeps every ELT within LU.b's
+# BOOST_SOURCE leaves the boosters below, so they are the nets with buses
+# in both channels. A substrate strip under the row keeps every ELT within LU.b's
 # 20 um of a tie, which the ring alone would not below a deep bottom
 # channel.
 
@@ -37,7 +38,6 @@ set folder [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : [file join 
 set pmos_down  {G down D up   S up   B up}
 set pmos_diode {G down D down S up   B up}
 set elt_sink   {D up   G down S up}
-set elt_switch {D up   G down S down}
 set pmos_dummy {dummy XMPIP.1 net VDDA G up D up S up B up}
 set elt_dummy  {dummy XMNSP1 net VSS D down G down S down}
 
@@ -82,8 +82,8 @@ dict set plan XMPRF $pmos_down
 dict set plan XRRF {R1 up R2 down}
 dict set plan XMPBT $pmos_down
 dict set plan XMPGR {G up D down S down B down}
-dict set plan XMPGP $pmos_down
-dict set plan XMPGN $pmos_down
+dict set plan XMPGP {G up D down S down B down}
+dict set plan XMPGN {G up D down S down B down}
 dict set plan XMNLRC {D down G down S down}
 dict set plan XMNLR {D down G down S down}
 foreach side {P N} {
@@ -91,8 +91,8 @@ foreach side {P N} {
     dict set plan XMNL${side} {D up G down S down}
 }
 
-# NMOS chopper and cascodes, hold switch
-foreach name {XMNC1 XMNC2 XMNC3 XMNC4 XMNCP XMNCN} { dict set plan $name $elt_switch }
+# NMOS cascodes and chopper, hold switch
+foreach name {XMNCP XMNCN XMNC1 XMNC2 XMNC3 XMNC4} { dict set plan $name {D up G down S up} }
 dict set plan XMNH {D up G down S up}
 
 # PMOS top sources, chopper and cascodes
