@@ -27,6 +27,7 @@ import re
 import sys
 from dataclasses import dataclass
 
+from riegel import measure
 from riegel.elt import EltError, giraldo_wl
 
 ACTIV = (1, 0)
@@ -332,19 +333,10 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 def _cards(lines):
     """Lines with their '+' continuations joined, comments and blanks left out."""
-    cards = []
-    for line in lines:
-        # Magic marks some capacitors with an inline '$ **FLOATING' comment
-        text = line.split("$", 1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not cards:
-                raise DrawnError(f"continuation with nothing before it: {line!r}")
-            cards[-1] += " " + text[1:].strip()
-        else:
-            cards.append(text)
-    return cards
+    try:
+        return measure.spice_cards(lines)
+    except ValueError as error:
+        raise DrawnError(str(error)) from None
 
 
 def subckt_ports(text, cell):

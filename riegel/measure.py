@@ -585,6 +585,26 @@ def read_noise_summary(path):
     return names, values
 
 
+def spice_cards(lines):
+    """SPICE lines with their '+' continuations joined, comments and blanks left out.
+
+    Inline comments start at '$' or ';'. A continuation with nothing before
+    it is an error.
+    """
+    cards = []
+    for line in lines:
+        text = line.split("$", 1)[0].split(";", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not cards:
+                raise ValueError(f"continuation line with nothing to continue: {line.strip()!r}")
+            cards[-1] += " " + text[1:].strip()
+        else:
+            cards.append(text)
+    return cards
+
+
 def subckt_devices(path, name):
     """Subcircuit instances of one .subckt in a SPICE file, by lower-case name.
 
@@ -594,18 +614,8 @@ def subckt_devices(path, name):
     """
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
-    logical = []
     with open(path, encoding="ascii", errors="replace") as handle:
-        for raw in handle:
-            line = raw.split(";", 1)[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+"):
-                if not logical:
-                    raise ValueError(f"{path}: continuation line with nothing to continue")
-                logical[-1] += " " + line[1:]
-            else:
-                logical.append(line)
+        logical = spice_cards(handle)
     devices, found, inside = {}, False, False
     for line in logical:
         words = line.split()
