@@ -94,13 +94,36 @@ the stop is taken as a path-dependent Newton failure of the long step. Every
 transient deck therefore limits the step to 50 ns, which took this deck
 through, as it did four stopped runs of the first landing. It
 costs about 1.8 times the CPU time of the unlimited step (start bench at tt,
-122 s against 67 s for 1 ms). In the sign-off run of this landing, with the
-RRL, bias and OTA of this landing and the drawn cells extracted, three of
+122 s against 67 s for 1 ms). In the sign-off run of the previous landing, with
+the new RRL, bias and OTA and the drawn cells extracted, three of
 the 36 transient runs still stopped in the same way, all at ss_cold: gain
 at 0.7 ms and the chop bench's mismatch samples 2 and 5 at 0.5 and 0.7 ms.
 The limit is kept, because the first landing lost 12 runs without it, but
-it does not carry every run. Open; the stopped runs stand in
-``signoff/pending``.
+it does not carry every run.
+
+In scratch copies of the three stopped decks, ngspice's KLU solver in place
+of Sparse 1.3 carried all three through with the 50 ns limit, about 1.4
+times faster. Without the limit, the chop samples ran through and gave the
+same figures (224.89 uV and 6.25 mVpp against 224.89 uV and 6.24 mVpp for
+ss_cold sample 2). The gain run at ss_cold still stopped at 0.7 ms, and
+KLU names the node: 'singular matrix' at S2, the end of clkgen's rhigh
+delay line. With that line drawn in rppd it stopped at 2.0 ms, singular at
+an inner node of an rhigh in the OTA. Both are end or inner nodes of the
+kit's r3_cmc resistors, which warn there that their voltage exceeds vmax.
+Limits of 100 and 200 ns stopped at 2.0 and 0.7 ms. In the first sign-off
+run with KLU and 50 ns, 2 of 35 transient runs still stopped (chop at
+ss_cold sample 4 at 0.7 ms, wake at ss_cold at 2.0 ms). Both ran through
+in scratch copies with ``rshunt=1e12``, 1 TOhm from every node to ground,
+which adds 0.04 % to the conductance of the 350 MOhm pseudo-resistor
+nodes. In scratch copies it moved the offset of chop at tt sample 1 from
+30.9056 to 30.9057 uV and the power-down current at ff_hot from 9.481 to
+9.505 nA. Every transient deck now sets KLU, rshunt and the 50 ns limit.
+In the sign-off run of this landing, with the OTA of item 44, 3 of 35
+transient runs still stopped, all at ss_cold and each at a clock edge: chop
+samples 2 and 3 at 0.1 and 0.5 ms, and wake at 2.3 ms. In scratch copies
+both chop samples ran past their edges with rshunt at 1e10 or with a 25 ns
+limit, so the stop still moves with any change and no setting is known to
+carry every run. The stopped runs stand in ``signoff/pending``. Open.
 
 9. HOLD gates drawing current in power-down
 -------------------------------------------
@@ -397,7 +420,7 @@ The chop and wake decks at tt stop with 'timestep too small' at 0.7 ms,
 while HOLD is still high. At that instant only the clock generator's input
 stage moves. The same deck with 1 fF more on each sense-node wire load runs
 through, so the stop is the edge-dependent failure of item 8 and not a
-fault of the RRL. The RRL figures of this landing come from decks run by
+fault of the RRL. The RRL figures of that landing came from decks run by
 hand with a 50 ns maximum step.
 
 
@@ -421,26 +444,126 @@ the bias nodes still to 20 uV, the RRL integrator's differential voltage
 moving with the output, and half the drift gone with the RRL's output
 opened. The RRL sees the signal-dependent chopper-edge glitch (the
 ``glitch_range`` row, about 70 mVpp at +5 mV) as ripple and slowly moves
-its correction. Open with the glitch (review finding R7).
+its correction. Open with the glitch (review finding R7). In the sign-off
+run of this landing the drift check left two of the six mismatch wake runs
+at tt without a figure: samples 4 and 6 still move 0.110 and 0.108 mV over
+their last five periods.
 
 41. Residual offset of the signal path
 --------------------------------------
 With the new RRL the ripple of every mismatch sample that finished is
 within 2.4 to 10.1 mVpp, but the residual offset is 32 to 233 uV at every
-corner (sign-off run of this landing). In one sample run by hand at tt the
+corner (sign-off run of the previous landing). In one sample run by hand at tt the
 offset stayed at 171 uV with the RRL's output opened, against 199 uV with
 it, so the offset is made in the signal path and not by the RRL. Likely
 sources are the charge injection of the input and feedback choppers and
 the mismatch of the PFL's switches, which the RRL does not see because it
-is DC at the output. Not traced yet.
+is DC at the output. Traced to the OTA's gain boosters and fixed, item 44.
 
 42. Long wake run at ss_cold
 ----------------------------
 The wake deck was run once outside CI at ss_cold for 15 ms at a steady
-+5 mV, with this landing's circuit (a copy of the sign-off deck with the
++5 mV, with the previous landing's circuit (a copy of the sign-off deck with the
 longer stop time, 50 ns step limit). ngspice stopped it with 'timestep too small' at
 9.2 ms, the edge failure of item 8. Over the 9.2 ms, READY rose at 1.0 ms
 and the period-averaged output fell from 202.47 mV at 1.6 ms to 202.22 mV
 at 8.7 ms, a tail of 0.25 mV that slows with time. The wake-up time judged
 up to 2.4, 5.0 and 9.2 ms is 0.95 ms each time, so the 2.4 ms deck of the
 sign-off gives the same figure as the long run.
+
+43. VCMI kicked by the feedback chopper in HOLD
+-----------------------------------------------
+The start-up time read 350 us at every corner, the last moment VCMI lay
+outside its 1 % band. VCMI itself had settled within 60 us of the supply
+ramp, but it dipped by about 13 mV for some 100 ns at every chopper edge
+(start bench at tt). In HOLD the clamps tie GP and GN to VCMI and AP, AN
+to VCM, while the feedback chopper keeps swapping OUTP and OUTN onto FP
+and FN. Each swap moved FP by up to 58 mV, which Cfb passed to GP and so
+to VCMI, a node of about 70 kOhm. With 5 pF on VCMI a scratch copy of the
+start deck kept VCMI within 3 mV. bias now decouples VCMI with 5.9 pF of
+PMOS gate (XMPD, 3 nA of gate leakage at tt). The start-up time is 58.6,
+50.6 and 42.2 us at tt, ss_cold and ff_hot (sign-off run of this landing),
+and 41 to 64 us at the five crossings. Fixed.
+
+44. Residual offset from the boosters at the chopped fold nodes
+--------------------------------------------------------------
+The residual offset of item 41 was traced to the OTA's gain boosters. With
+the output chopper between the fold nodes and the boosted cascode sources,
+each fold node sat at the OUTN branch's cascode source in one phase and at
+the OUTP branch's in the other. The boosters hold these two sources apart by
+their own offset, mostly the current mismatch of their NMOS loads, so each
+fold node stepped by that offset at every edge. The fold sinks have an output
+conductance of 1 to 2 uS, so the branch with the higher cascode source drew
+more sink current in both phases. This DC current lies after the chopper,
+where the RRL does not see it. A smaller part reaches the pair's gates
+through its drain-gate capacitance of about 66 fF as a square wave in step
+with the chopper. In mismatch sample 5 at tt (108 uV) the cascode sources
+sat 2.43 mV apart, the fold nodes stepped by 2.2 and 2.6 mV, and the sink
+currents by 2.1 and 5.3 nA. At ff_hot (102 uV) the sources sat 2.29 mV apart
+and the sink currents moved by nearly the same fraction of their bias. The
+offset therefore barely depends on the corner.
+
+Mismatch was switched off block by block in scratch copies of the sign-off
+deck. Each device switched off kept a dummy twin that takes its random
+draws, because ngspice draws no number for a device with mm_ok=0 and every
+later device would otherwise get other draws. The table gives the offset
+of sample 5 at tt with the mismatch of each group switched off.
+
+====================================  ==========
+Mismatch off in                       Offset, uV
+====================================  ==========
+none                                  -107.6
+chop_in and chop_fb                   -107.4
+OTA                                   -2.8
+OTA boosters, loads, cascodes, bias   -4.2
+OTA booster loads alone               -15.5
+OTA boosters alone                    -96.8
+OTA NMOS cascodes alone               -107.4
+OTA output chopper switches           -107.5
+OTA PMOS side                         -107.2
+OTA fold sinks and their bias         -106.3
+====================================  ==========
+
+Sample 2 at tt gave -2.7 uV with the OTA's mismatch off and -4.7 uV with
+the booster group's off, against 232.7 uV. Each fold node now keeps its own
+boosted cascode, and the chopper sits at the cascode drains with L = 0.3 um
+switches, as in chop_fb. A booster offset then sets a constant step between
+XP and XN, which the chopper turns into ripple for the RRL. In the extracted
+OTA rewired to match, the offset is -4.2 to -6.7 uV in samples 1, 2 and 5
+at tt, ss_cold and ff_hot, and the ripple is 3.6 to 7.0 mVpp. The offset
+without mismatch is -3.4 uV, against -2.3 uV before the change (tt, no step
+limit). layout/ota.tcl draws the new wiring, which passes both DRC decks but
+for Gat.f, netgen and the project's rules. In the sign-off run of this
+landing the offset is 1.2 to 7.0 uV at tt, 0.5 to 8.8 uV at ss_cold and
+3.4 to 4.4 uV at ff_hot over the samples that finished, and the ripple 5.6
+to 12.0 mVpp, so the offset is fixed. The change cost open-loop gain at ff_hot: the
+held-phase gain there is now flat at 79.4 dB down to 1 Hz, where the
+boosters' doublet used to lift it to 91.3 dB, so the project row a0 misses
+its 80 dB by 0.6 dB at ff_hot (93.3 dB at tt, 98.8 dB at ss_cold, and 78.3
+dB at the crossing ff_hot_wcs). The figure rests on a transient operating
+point (item 45), and the cause of the lost doublet is not traced. The loss
+of a0 at ff_hot is open.
+
+45. Held phase leaves two differential modes without a DC path
+--------------------------------------------------------------
+With the clock held and HOLD low, the OTA's differential output has no DC
+feedback, because Cfb is its only feedback and the capnet pseudo-resistors
+tie GP, GN to VCMI. The RRL integrator has none either, because Cs blocks
+DC at its input. Both modes sit at a high open-loop gain on GOhm nodes
+(a0 about 97 dB for the OTA), and ngspice's Newton iterates there alternate
+by 0.1 to 2.5 mV from step to step, so gmin and source stepping fail.
+Scratch decks at tt with ideal clocks and one HOLD a block showed it. With
+every block in HOLD the operating point converges by gmin stepping in 5 s.
+It still converges with the capnet clamps released while the OTA outputs
+stay shorted, and with the OTA short released while FP, FN stay shorted.
+It fails with both released, and with the RRL reset alone released. The
+pseudo-resistors are therefore not the cause, but they make the fallback
+slow. The fallback starts from the last state of source stepping, and
+after its default 10 us GP lies 118 mV below VCMI at tt, rising at the
+pseudo-resistors' saturation current of about 10 mV/ms. A 3 ms fallback
+settled the RRL sense nodes (drift under 3 uV/ms) and left GP 84 mV low.
+A 20 ms fallback with a 20 us step ended in NaN after 459 s. A fallback
+from all nodes at zero, with or without a supply ramp, ends in NaN at its
+first step. An .ic set the start of the fallback only with Newton and
+stepping switched off (optran 0 0 0), so a settled start would need an
+.ic of every node. Open.
