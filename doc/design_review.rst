@@ -156,7 +156,8 @@ The case below was raised against the plan after the first review.
 The first landing was reviewed from the netlists, the waveforms and the logs
 of a sign-off run, with a few runs of the review's own. The table below
 holds each finding with its fix, the run that covers it and its status.
-Figures name the run that made them.
+Figures in the status column come from the sign-off run of this
+landing, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +174,22 @@ Figures name the run that made them.
      - Traced on the start bench at tt (``doc/failures.rst`` item 8). The
        stop stays with the gate-current model off and with no digital
        event at the edge, and goes with a maximum step of 1 us or 50 ns.
-       Every transient deck limits the step to 50 ns.
+       KLU names r3_cmc resistor nodes as singular where Newton fails.
+       Every transient deck runs KLU, rshunt = 1e12 and a 50 ns limit.
      - every transient row of ``signoff run`` at every corner and sample
-     - open: with the limit, 3 of 36 transient runs still stop, all at ss_cold (gain, chop samples 2 and 5); pending
+     - open: 3 of 35 transient runs still stop, all at ss_cold (chop samples 2 and 3 at 0.1 and 0.5 ms, wake at 2.3 ms); pending
    * - R2
      - Gate-at-VSS pseudo-resistors spread from 4.6 MOhm to 0.44 GOhm, so
        noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
      - The pseudo-resistors take their gate from a replica of VCMI at a small set current (bias port PSEUDO_GATE), 352 MOhm at tt. The input pair is 160 um2 in 1 um fingers, and the VCMI replica uses the pair's fingers (``doc/failures.rst`` items 30 to 33).
-     - ``noise_10k``, ``gp_shift``; noise bench group table
-     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points; gp_shift pending, the bench reads 15 to 205 mV from unsettled operating points (item 33)
+     - ``noise_10k``, ``gp_shift``; noise bench group table, with the OTA's devices grouped by their nets so that the extracted OTA is grouped too
+     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points, input pair 52 to 54 % of the noise power; gp_shift pending, the bench reads 15 to 208 mV from unsettled operating points, because the held phase leaves two differential modes without a DC path (items 33 and 45)
    * - R3
      - RRL integrator with a DC gain of about 2, so offset reaches 278 uV
        and ripple 529 mVpp, and pm_rrl has no crossing.
      - A cascoded gm-C integrator with a 40 um2 PMOS pair, chopped pair and sinks, 53 dB of DC gain at tt (``doc/failures.rst`` items 12 and 34 to 38). rrl_overshoot is taken from the mismatch wake runs.
      - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
-     - ripple met where runs finish (2.4 to 10.1 mVpp), two ss_cold samples stopped; offset 32 to 233 uV, from the signal path (item 41); pm_rrl 88.1 deg at ss_cold, no crossing at tt and ff_hot (item 37); pending
+     - offset 0.5 to 8.8 uV and ripple 5.6 to 12.0 mVpp where runs finish, two ss_cold samples stopped; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl 88.1 deg at ss_cold, no crossing at tt and ff_hot (items 37 and 45); pending
    * - R4
      - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
        gain at +5 mV is 2.5 % low.
@@ -195,7 +197,7 @@ Figures name the run that made them.
        PTAT reference near 0.2 V (``doc/failures.rst`` items 27 and 28).
        The cascode has 292 mV at ss_cold at zero input.
      - new row ``gain_range`` (+5 to +4 mV, wake bench), ``a0``
-     - fixed; gain_range 32.18, 32.15 and 32.15 dB; a0 98.5, 99.6 and 91.3 dB at tt, ss_cold and ff_hot
+     - gain_range 32.16 and 32.10 dB at tt and ff_hot, the ss_cold run stopped; a0 93.3, 98.8 and 79.4 dB at tt, ss_cold and ff_hot, the last short by 0.6 dB since the chopper moved (item 44); pending
    * - R5
      - At ss_cold the output still falls 0.11 mV a period at the end of the
        wake deck, so settling taken from the last two periods is early.
@@ -204,30 +206,32 @@ Figures name the run that made them.
        input impedance from 75 to 140 MOhm at tt (wake bench).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
        ``doc/failures.rst`` item 42
-     - met; wakeup 1.0, 0.95 and 1.0 ms at tt, ss_cold and ff_hot; wakeup_mm 1.0 ms worst of 6 samples at +5 and -5 mV; wakeup_pulse 0.98 ms
+     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV (item 40); pending
    * - R6
      - Power-down current counted from VDD alone; the PFL's VCM clamps leak
        7.8 nA at ff_hot.
      - The supply bench sums VDD, VCM, PD and CLK. The PFL's output-side
        clamps are stacks of three ELTs.
      - ``i_pd`` at ff_hot
-     - met, 9.8 nA at ff_hot from all four pins (VDD 6.2, VCM 1.8, PD 1.2, CLK 0.6)
+     - met, 9.6 nA at ff_hot from all four pins (VDD 6.2, VCM 1.5, PD 1.2, CLK 0.6)
    * - R7
      - The swapped Cfb and Cpf pull the outputs by about 76 mVpp at each
        chopper edge at +5 mV, unseen at zero input.
      - Printed as the stretch row ``glitch_range`` from the wake bench at
        +5 mV. Not yet reduced.
      - ``glitch_range`` (stretch)
-     - printed, 69.0, 80.0 and 59.0 mVpp at tt, ss_cold and ff_hot; not reduced (``doc/failures.rst`` item 40)
+     - printed, 82.2 and 72.0 mVpp at tt and ff_hot, the ss_cold run stopped; not reduced (``doc/failures.rst`` item 40)
    * - R8
      - Start-up 350 us at ss_cold; A0 72.2 dB at ss_cold, and 78.3 dB in a
        block run against 116.5 dB in the sign-off bench at ff_hot.
      - The held-phase gain at ff_hot is 79.5 dB from 300 Hz to 2 kHz and
        rises below 100 Hz to 123 dB, a doublet of the gain boosters, so
        the block run read the plateau and the bench the boosted DC gain.
-       The cascode fix of R4 raised a0 at ss_cold. The start-up is not traced yet.
+       The cascode fix of R4 raised a0 at ss_cold. The start-up read the
+       chopper edges' kicks on VCMI in HOLD, and VCMI is now decoupled
+       with 5.9 pF (``doc/failures.rst`` item 43).
      - ``a0``, ``startup``
-     - a0 met; startup pending, 350 us at every corner
+     - startup met, 58.6, 50.6 and 42.2 us at tt, ss_cold and ff_hot; a0 pending at ff_hot (79.4 dB, item 44)
    * - R9
      - The stab bench repeats the wiring of riegel_analog and could drift
        from it.

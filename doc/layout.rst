@@ -120,8 +120,8 @@ targets of section 3.
      - +7.8 %
    * - ota
      - 27 and 2 dummies, a = 3.25, l = 0.5, inner; a = 6.5, l = 1, inner;
-       a = 2, l = 0.13, ps
-     - 543.8 x 46.6
+       a = 2, l = 0.3 and 0.13, ps
+     - 520.0 x 59.8
      - 348 Gat.f
      - 29 Gat.f
      - match
@@ -129,7 +129,7 @@ targets of section 3.
 
 Gat.f forbids bent gates, and a ring gate is bent by construction (failures
 item 18). No other rule of either deck is broken. The CMFB covers 2,971 um2
-and the OTA 25,342 um2. The OTA's row holds 37 PMOS, 29 ELTs and 61
+and the OTA 31,119 um2. The OTA's row holds 37 PMOS, 29 ELTs and 61
 resistor segments; its height is set by the segments of 28 um of XRTOP and
 XRRF.
 The RRL, PFL, capnet, bias, power and clkgen are not drawn.
@@ -371,17 +371,22 @@ The changes for the rings drawn so far are given below, from
      - 23.2 to 12.62
      - 136.9
    * - ota
-     - 5, a = 2
+     - 1, a = 2, l = 0.13
      - 8.35 to 8.2366
      - 21.38 to 11.86
-     - 1,029.5
+     - 1,408.6
    * - 
-     - 16, a = 3.25
+     - 4, a = 2, l = 0.3
+     - 9.2 to 8.5458
+     - 23.7 to 12.9
+     - 
+   * - 
+     - 17, a = 3.25
      - 15.2 to 14.0297
      - 36.8 to 19.42
      - 
    * - 
-     - 2, a = 6.5
+     - 5, a = 6.5
      - 30.7 to 28.0595
      - 70.8 to 36.42
      - 

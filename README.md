@@ -61,48 +61,54 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot
 Every bench simulates the whole macro with the input chopper, the feedback chopper,
 the CMFB and the OTA as drawn and extracted (core extracted), and the other blocks
 as schematics with junction areas and estimated wire loads. The ron bench simulates
-the extracted input chopper alone. A dash marks a run that ngspice stopped with
-'timestep too small' at a clock edge (item 8 of `doc/failures.rst`), and an empty
-cell a corner that the row does not ask for. Ranges cover the mismatch samples.
+the extracted input chopper alone. An empty cell is a corner that the row does not
+ask for, and ranges cover the mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.18 | | | met |
-| Gain (gain) | 31.5 to 32.5 dB | 32.18 | - | 32.15 | pending |
+| Gain, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.16 | | | met |
+| Gain (gain) | 31.5 to 32.5 dB | 32.16 | 32.12 | 32.09 | met |
 | Input noise at 10 kHz, held-phase .noise estimate | 80 nV/rtHz | 56.4 | 55.9 | 64.2 | met |
 | Integrated noise 0.5 to 250 Hz, estimate (stretch) | 1.2 uVrms | 0.84 | 0.84 | 0.95 | met |
-| Residual offset, 6 mismatch samples | 20 uV | 34 to 233 | 32 to 88, 2 - | 32 to 231 | pending |
-| Output ripple, 6 mismatch samples | 20 mVpp | 2.7 to 5.1 | 3.0 to 10.1, 2 - | 2.4 to 4.0 | pending |
-| Wake-up at +5 mV | 2 ms | 1.00 | 0.95 | 1.00 | met |
-| Power-down current, all pins | 20 nA | | | 9.8 | met |
+| Residual offset, 6 mismatch samples | 20 uV | 1.2 to 7.0 | 0.5 to 8.8, 2 - | 3.4 to 4.4 | pending |
+| Output ripple, 6 mismatch samples | 20 mVpp | 7.0 to 8.4 | 8.9 to 12.0, 2 - | 5.6 to 7.3 | pending |
+| Wake-up at +5 mV | 2 ms | 1.00 | - | 1.00 | pending |
+| Power-down current, all pins | 20 nA | | | 9.6 | met |
 | Active current | 20 uA | 13.2 | | | met |
-| Differential loop phase margin | 60 deg | 91.0 | 89.3 | 90.5 | met |
-| CMFB loop phase margin | 45 deg | 62.7 | 65.3 | 59.6 | met |
+| Differential loop phase margin | 60 deg | 91.0 | 89.3 | 90.8 | met |
+| CMFB loop phase margin | 45 deg | 63.5 | 66.0 | 60.4 | met |
 | RRL loop phase margin | 45 deg | none | 88.1 | none | pending |
-| Reference start-up | 250 us | 350 | 350 | 350 | pending |
+| Reference start-up | 250 us | 58.6 | 50.6 | 42.2 | met |
 | Input chopper on-resistance, extracted | 4.5 kOhm | 0.25 | 0.92 | 0.14 | met |
-| Input impedance at +5 mV | 25 MOhm | 172 | 182 | 152 | met |
-| Shift of GP from VCMI | 20 mV | 112.8 | 15.1 | 204.6 | pending |
-| OTA open-loop gain | 80 dB | 98.5 | 99.6 | 91.3 | met |
-| Gain from +5 to +4 mV (gain_range) | 31.5 to 32.5 dB | 32.18 | 32.15 | 32.15 | met |
-| Edge glitch at +5 mV (glitch_range, stretch) | 20 mVpp | 69.0 | 80.0 | 59.0 | missed |
-| Wake-up at +5 and -5 mV, 6 mismatch samples | 2 ms | 0.98 to 1.00 | | | met |
-| Wake-up after a 20 us PD pulse | 2 ms | 0.98 | | | met |
-| RRL overshoot after HOLD release, 6 samples | 20 % | 1.6 to 2.3 | | | met |
+| Input impedance at +5 mV | 25 MOhm | 189 | - | 164 | pending |
+| Shift of GP from VCMI | 20 mV | 119.0 | 15.2 | 207.7 | pending |
+| OTA open-loop gain | 80 dB | 93.3 | 98.8 | 79.4 | pending |
+| Gain from +5 to +4 mV (gain_range) | 31.5 to 32.5 dB | 32.16 | - | 32.10 | pending |
+| Edge glitch at +5 mV (glitch_range, stretch) | 20 mVpp | 82.2 | - | 72.0 | missed |
+| Wake-up at +5 and -5 mV, 6 mismatch samples | 2 ms | 0.98, 2 no figure | | | pending |
+| Wake-up after a 20 us PD pulse, 6 mismatch samples | 2 ms | 0.98, 2 no figure | | | pending |
+| RRL overshoot after HOLD release, 6 samples | 20 % | 1.2 to 2.2, 2 no figure | | | pending |
 
-The operating points of the noise and stab benches converge only through ngspice's
-transient fallback, so GP and GN are not settled there: the noise figures are
-provisional, and the GP shift reads far above the 2.8 mV (tt) and -12.7 mV (ff_hot)
-of settled operating points in scratch decks (items 33 and 37 of
-`doc/failures.rst`). The same cause leaves the held RRL loop without a crossing at
-tt and ff_hot. The model, the sequencer's sign-off benches and its flow are not
-built yet, so their rows are pending.
+A dash marks one of the three runs that ngspice stopped at ss_cold (chop samples 2 and
+3, wake), and "no figure" a mismatch wake run whose output still moved more than
+0.1 mV over its last five periods (items 8 and 40 of `doc/failures.rst`). The
+operating points of the noise and stab benches converge only through ngspice's
+transient fallback, because the held phase leaves the OTA's differential output and
+the RRL integrator without a DC path (item 45). GP and GN are not settled there, so
+the noise figures are provisional, the GP shift reads far above the 2.8 mV (tt) and
+-12.7 mV (ff_hot) of settled operating points in scratch decks, and the held RRL loop
+has no crossing at tt and ff_hot. Moving the OTA's NMOS chopper to the cascode drains
+took the offset from 32 to 290 uV down to under 9 uV, but left the open-loop gain at
+ff_hot 0.6 dB short of its 80 dB (item 44). At 10 kHz the input pair makes 52 to 54 %
+of the noise power, the fold sinks 11 to 17 %, the PMOS top sources 15 to 16 %, the
+pseudo-resistors 7 to 15 % and the RRL 4 % (noise bench group table). The model, the
+sequencer's sign-off benches and its flow are not built yet, so their rows are
+pending.
 
-Every transient deck limits the step to 50 ns (item 8 of `doc/failures.rst`). The
-table below gives each bench's wall time a run in this sign-off run, with eight to
-ten runs sharing eight cores. The specification check took 3,230 s. `.ci/run` on a
-clean clone with an empty HOME took 54 minutes (exit 0), which misses its 30 minute
-aim.
+Every transient deck runs with ngspice's KLU solver, 1 TOhm from each node to ground
+(`rshunt`) and a 50 ns step limit (item 8 of `doc/failures.rst`). The table below
+gives each bench's wall time a run in the `.ci/run` of this landing, with eight runs
+sharing eight cores. CI_TIMES
 
 | Bench | Simulated | Runs | Wall time a run (s) |
 |---|---|---|---|
@@ -128,8 +134,8 @@ of this landing measures them.
 | chop_in | 512 |
 | chop_fb | 270 |
 | cmfb | 2,971 |
-| ota | 31,047 |
-| drawn core | 34,800 |
+| ota | 31,119 |
+| drawn core | 34,872 |
 
 ![drawn cells](doc/layout_core.png)
 
@@ -186,6 +192,7 @@ The following changes were made against the architecture, for the reasons given.
 | Cascoded gm-C RRL integrator with chopped pair and sinks | the first integrator had a DC gain of about 2 |
 | Cpf drawn as Cfb's twin, 240 fF | the input impedance rose from 75 to 140 MOhm at tt |
 | The PFL's output-side clamps are stacks of three ELTs | single clamps let 7.8 nA from VCM in power-down at ff_hot |
+| The OTA's NMOS chopper sits at the cascode drains, not the cascode sources | with boosted cascodes, a booster's offset stepped the fold nodes at every edge and gave 32 to 290 uV of offset |
 
 ## 6. Documents
 
