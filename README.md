@@ -108,18 +108,20 @@ pending.
 Every transient deck runs with ngspice's KLU solver, 1 TOhm from each node to ground
 (`rshunt`) and a 50 ns step limit (item 8 of `doc/failures.rst`). The table below
 gives each bench's wall time a run in the `.ci/run` of this landing, with eight runs
-sharing eight cores. CI_TIMES
+sharing eight cores. Means include the runs that stopped. The specification check
+took 1,446 s, and `.ci/run` on a clean clone with an empty HOME took 26 minutes
+25 seconds (exit 0, 319 tests passed, both configurations SIGNOFF OPEN).
 
 | Bench | Simulated | Runs | Wall time a run (s) |
 |---|---|---|---|
-| gain | 2.1 ms | 3 | 433 mean, 570 most |
-| chop | 2.0 ms | 18 | 508 mean, 834 most |
-| wake | 3.2 ms | 3 | 973 mean, 1,113 most |
-| wake_mm | 4.0 ms | 7 | 1,038 mean, 1,091 most |
-| supply | 2.2 ms | 2 | 566 |
-| start | 1.0 ms | 3 | 257 mean, 283 most |
-| stab | .ac, 14 analyses | 3 | 375 mean, 505 most |
-| noise | .noise | 3 | 134 mean, 182 most |
+| gain | 2.1 ms | 3 | 244 mean, 253 most |
+| chop | 2.0 ms | 18 | 215 mean, 250 most |
+| wake | 3.2 ms | 3 | 362 mean, 408 most |
+| wake_mm | 4.0 ms | 6 | 500 mean, 512 most |
+| supply | 2.2 ms | 2 | 233 mean, 239 most |
+| start | 1.0 ms | 3 | 107 mean, 111 most |
+| stab | .ac, 14 analyses | 3 | 343 mean, 651 most |
+| noise | .noise | 3 | 121 mean, 165 most |
 | ron | .op | 3 | under 1 |
 
 ## 3. Layout
