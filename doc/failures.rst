@@ -486,7 +486,7 @@ PMOS gate (XMPD, 3 nA of gate leakage at tt). The start-up time is 58.6,
 and 41 to 64 us at the five crossings. Fixed.
 
 44. Residual offset from the boosters at the chopped fold nodes
---------------------------------------------------------------
+---------------------------------------------------------------
 The residual offset of item 41 was traced to the OTA's gain boosters. With
 the output chopper between the fold nodes and the boosted cascode sources,
 each fold node sat at the OUTN branch's cascode source in one phase and at
