@@ -15,8 +15,8 @@ VSN  SN  0  PWL(0 {vcm-0.5m}  1.425m {vcm-0.5m}  1.426m {vcm+0.5m})
 VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
 
 .save v(SP) v(SN) v(OUTP) v(OUTN)
-* KLU and 1 TOhm from each node to ground carry the clock edges where
-* Newton stopped, failures item 8
+* KLU and 1 TOhm from each node to ground carried runs past clock edges
+* where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
 set wr_singlescale

@@ -15,8 +15,8 @@ VSN  SN   0  {vcm}
 VPD  PDS  0  PWL(0 0  0.4m 0  0.40001m {vdd}  0.6m {vdd}  0.60001m 0)
 
 .save v(XDUT.XANALOG.VCMI) v(XDUT.XANALOG.BIAS_OK) v(VDD)
-* KLU and 1 TOhm from each node to ground carry the clock edges where
-* Newton stopped, failures item 8
+* KLU and 1 TOhm from each node to ground carried runs past clock edges
+* where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
 set wr_singlescale

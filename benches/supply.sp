@@ -15,8 +15,8 @@ VSN  SN   0  {vcm}
 VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0  1.5m 0  1.50001m {vdd})
 
 .save i(VDD) i(VCMS) i(VPD) i(VCLK) v(READY)
-* KLU and 1 TOhm from each node to ground carry the clock edges where
-* Newton stopped, failures item 8
+* KLU and 1 TOhm from each node to ground carried runs past clock edges
+* where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
 * 50 ns step limit, failures item 8

@@ -16,8 +16,8 @@ VSN  SN   0  PWL(0 {vcm-2.5m}  2.0m {vcm-2.5m}  2.001m {vcm+2.5m})
 VPD  PDS  0  PWL(0 {vdd}  0.02m {vdd}  0.02001m 0  2.0m 0  2.00001m {vdd}  2.02m {vdd}  2.02001m 0)
 
 .save v(OUTP) v(OUTN) v(READY) v(PD) v(SP) v(SN) v(INP) v(INN)
-* KLU and 1 TOhm from each node to ground carry the clock edges where
-* Newton stopped, failures item 8
+* KLU and 1 TOhm from each node to ground carried runs past clock edges
+* where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
 set wr_singlescale

@@ -100,8 +100,8 @@ XRB     BIAS_SOURCE      VSS         VSS      rhigh w=0.5u l=51u
 * ----------------------------------------------------------------------------
 * Each fold node keeps its own boosted cascode, and the chopper sits at the
 * cascode drains. With the chopper at the cascode sources a booster offset
-* set the fold node to a different voltage in each phase, and the 10 kHz
-* square wave reached the pair's gates through Cgd as a DC input offset.
+* stepped the fold nodes at every edge, and the sinks' output conductance
+* turned the steps into a DC current after the chopper (failures item 44).
 * elt a=6.5 l=1 c=0 form=inner  cascode
 XMNCP DRAIN_P CASCODE_GATE_P XP VSS sg13_lv_nmos w=28.0595u l=1u ad=42.2500p as=12.0224p pd=26.0000u ps=36.7200u
 * elt a=6.5 l=1 c=0 form=inner

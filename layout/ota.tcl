@@ -14,14 +14,14 @@
 # is joined end to end, every other resistor turned over.
 #
 # ELT gates lie in the bottom channel. The sinks, the NMOS cascodes and the
-# chopper send drain and source up. The PMOS have their gate contact at the bottom and
-# send drain and source up, but for XMPCR, the diode of the cascode gate,
-# and the boosters XMPGP, XMPGN and XMPGR, whose gates sit on the fold
-# nodes and the reference above. CASCODE_GATE_P, CASCODE_GATE_N and
+# chopper send drain and source up. The PMOS have their gate contact at the
+# bottom and send drain and source up, but for XMPCR, the diode of the
+# cascode gate, and the boosters XMPGP, XMPGN and XMPGR, whose gates sit on
+# the fold nodes and the reference above. CASCODE_GATE_P, CASCODE_GATE_N and
 # CASCODE_P_GATE drive gates below and leave drains above, and
 # BOOST_SOURCE leaves the boosters below, so they are the nets with buses
-# in both channels. A substrate strip under the row keeps every ELT within LU.b's
-# 20 um of a tie, which the ring alone would not below a deep bottom
+# in both channels. A substrate strip under the row keeps every ELT within
+# LU.b's 20 um of a tie, which the ring alone would not below a deep bottom
 # channel.
 
 set here [file dirname [file normalize [info script]]]

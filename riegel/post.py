@@ -295,7 +295,7 @@ def ota_groups(devices):
     # join the sink's source until they reach a transistor or a rail.
     mos_nets = {net for nets, model in devices.values() if model in ("sg13_lv_nmos", "sg13_lv_pmos")
                 for net in nets}
-    resistors = [set(nets) for nets, model in devices.values() if model in ("rppd", "rhigh", "rsil")]
+    resistors = [set(nets) for nets, model in devices.values() if model in ("rppd", "rhigh")]
     grown = True
     while grown:
         grown = False

@@ -98,7 +98,7 @@ the RRL integrator without a DC path (item 45). GP and GN are not settled there,
 the noise figures are provisional, the GP shift reads far above the 2.8 mV (tt) and
 -12.7 mV (ff_hot) of settled operating points in scratch decks, and the held RRL loop
 has no crossing at tt and ff_hot. Moving the OTA's NMOS chopper to the cascode drains
-took the offset from 32 to 290 uV down to under 9 uV, but left the open-loop gain at
+took the offset from 32 to 233 uV (sign-off run of the previous landing) down to under 9 uV, but left the open-loop gain at
 ff_hot 0.6 dB short of its 80 dB (item 44). At 10 kHz the input pair makes 52 to 54 %
 of the noise power, the fold sinks 11 to 17 %, the PMOS top sources 15 to 16 %, the
 pseudo-resistors 7 to 15 % and the RRL 4 % (noise bench group table). The model, the
@@ -194,7 +194,7 @@ The following changes were made against the architecture, for the reasons given.
 | Cascoded gm-C RRL integrator with chopped pair and sinks | the first integrator had a DC gain of about 2 |
 | Cpf drawn as Cfb's twin, 240 fF | the input impedance rose from 75 to 140 MOhm at tt |
 | The PFL's output-side clamps are stacks of three ELTs | single clamps let 7.8 nA from VCM in power-down at ff_hot |
-| The OTA's NMOS chopper sits at the cascode drains, not the cascode sources | with boosted cascodes, a booster's offset stepped the fold nodes at every edge and gave 32 to 290 uV of offset |
+| The OTA's NMOS chopper sits at the cascode drains, not the cascode sources | with boosted cascodes, a booster's offset stepped the fold nodes at every edge and gave 32 to 233 uV of offset in the previous landing |
 
 ## 6. Documents
 
