@@ -177,7 +177,7 @@ landing, unless they name another run.
        KLU names r3_cmc resistor nodes as singular where Newton fails.
        Every transient deck runs KLU, rshunt = 1e12 and a 50 ns limit.
      - every transient row of ``signoff run`` at every corner and sample
-     - open: 3 of 35 transient runs still stop, all at ss_cold (chop samples 2 and 3 at 0.1 and 0.5 ms, wake at 2.3 ms); pending
+     - open: 3 of 35 transient runs still stop, all at ss_cold (chop samples 2 and 3 at 0.1 and 0.5 ms, wake at 2.3 ms); a held-clock scratch deck stops at HOLD release on a NaN that goes with the kit's NMOS gate current switched off (item 8); pending
    * - R2
      - Gate-at-VSS pseudo-resistors spread from 4.6 MOhm to 0.44 GOhm, so
        noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
@@ -189,7 +189,7 @@ landing, unless they name another run.
        and ripple 529 mVpp, and pm_rrl has no crossing.
      - A cascoded gm-C integrator with a 40 um2 PMOS pair, chopped pair and sinks, 53 dB of DC gain at tt (``doc/failures.rst`` items 12 and 34 to 38). rrl_overshoot is taken from the mismatch wake runs.
      - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
-     - offset 0.5 to 8.8 uV and ripple 5.6 to 12.0 mVpp where runs finish, two ss_cold samples stopped; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl 88.1 deg at ss_cold, no crossing at tt and ff_hot (items 37 and 45); pending
+     - offset 0.5 to 8.8 uV and ripple 5.6 to 12.0 mVpp where runs finish, two ss_cold samples stopped; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl 88.1 deg at ss_cold, at tt and ff_hot the held loop gain stays below unity because the sense corner lies above the loop's crossover (items 45 and 46); pending
    * - R4
      - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
        gain at +5 mV is 2.5 % low.
@@ -206,7 +206,7 @@ landing, unless they name another run.
        input impedance from 75 to 140 MOhm at tt (wake bench).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
        ``doc/failures.rst`` item 42
-     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV (item 40); pending
+     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
    * - R6
      - Power-down current counted from VDD alone; the PFL's VCM clamps leak
        7.8 nA at ff_hot.
@@ -231,7 +231,7 @@ landing, unless they name another run.
        chopper edges' kicks on VCMI in HOLD, and VCMI is now decoupled
        with 5.9 pF (``doc/failures.rst`` item 43).
      - ``a0``, ``startup``
-     - startup met, 58.6, 50.6 and 42.2 us at tt, ss_cold and ff_hot; a0 pending at ff_hot (79.4 dB, item 44)
+     - startup met, 58.6, 50.6 and 42.2 us at tt, ss_cold and ff_hot; a0 pending at ff_hot (79.4 dB), where the output chopper switches' gate current loads the outputs (item 44)
    * - R9
      - The stab bench repeats the wiring of riegel_analog and could drift
        from it.

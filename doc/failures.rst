@@ -123,7 +123,26 @@ transient runs still stopped, all at ss_cold and each at a clock edge: chop
 samples 2 and 3 at 0.1 and 0.5 ms, and wake at 2.3 ms. In scratch copies
 both chop samples ran past their edges with rshunt at 1e10 or with a 25 ns
 limit, so the stop still moves with any change and no setting is known to
-carry every run. The stopped runs stand in ``signoff/pending``. Open.
+carry every run. The stopped runs stand in ``signoff/pending``.
+
+A scratch deck found the mechanism. The noise bench's circuit at tt, with
+the clock held high and HOLD released by a 1 us ramp (KLU, rshunt, 0.1 us
+step limit), stops within 5 s of CPU at 2.604 us, as the power block's HOLDX
+begins to rise. With ngspice's debug output on it reports the node VCM as
+NaN, so a device evaluation returns NaN and Newton has no solution at any
+step, which is why no step limit or tolerance carries every run. With the
+kit's PSP gate-current switch (swigate) set to zero for the NMOS card in a
+scratch copy of the model cards, the deck runs through 20 ms. Zero for the
+PMOS card alone, or switching off impact ionisation or GIDL, does not help.
+Gate current left on in any one of chop_fb, cmfb, bias, capnet or pfl, and
+off everywhere else, stops the run. In chop_fb either switch with a
+terminal on FP stops it, while at the last good point OUTP, OUTN, FP and FN
+all sit at 0.469508 V. A single ELT at those biases, at Vds = 0 or at up to
+50 V gives finite currents, so the failing bias has not been found. The
+gate current is a real leakage that sets i_pd and gp_shift, so it stays on
+in the sign-off and the kit's cards are not edited. The cause lies in the
+evaluation of the kit's PSP NMOS gate current on some Newton iterate, not
+in a node of the circuit that was found. Open.
 
 9. HOLD gates drawing current in power-down
 -------------------------------------------
@@ -544,6 +563,29 @@ dB at the crossing ff_hot_wcs). The figure rests on a transient operating
 point (item 45), and the cause of the lost doublet is not traced. The loss
 of a0 at ff_hot is open.
 
+The loss was traced in a block deck of the extracted OTA at ff_hot, with the
+stab bench's loads, the clock held in phase 1 and a 1 GOhm, 1 F differential
+feedback, so that Newton converges. The deck's operating point has every
+cascode, booster and booster load cascode in saturation. The output
+conductance of the OTA alone is 7.6 nS a side, and 6.1 nS of it is the gate
+current of the conducting chopper switch, whose gate sits at the clock's
+high level while its channel sits at the output. The switch's gate current
+is 0.97 nA at ff_hot and changes by 6.0 nS per volt of channel voltage, 0.6
+nS at tt and 0.06 nS at ss_cold, so only ff_hot loses gain. The boosted
+cascode adds 1.2 nS and the PMOS side 0.3 nS. At the cascode sources the
+same conductance was negligible beside the fold node's 2 uS, and at the
+cascode drains it sets a flat gain of 79.4 dB above the doublet. The block
+deck's operating point with GP, GN at VCMI gives the same conductances as
+with GP, GN 0.2 V lower, as the fallback leaves them, so the loss is real
+and not an artifact of the transient operating point. The smallest ELT
+(a = 0.85 um, L = 0.13 um, inner form) draws 0.59 nS per volt at ff_hot and
+needs 92 mV to pass 1.1 uA at 0.65 V at ss_cold, which the cascode drain
+allows. In the block deck it lowers the OTA's own output conductance to
+2.1 nS a side, which by the ratio of conductances gives about 90.7 dB
+in the stab bench. The schematic, layout and sign-off runs of
+this change are open. The chop_fb and pfl switches load each output with
+another 6.1 nS each at ff_hot through the same gate current.
+
 45. Held phase leaves two differential modes without a DC path
 --------------------------------------------------------------
 With the clock held and HOLD low, the OTA's differential output has no DC
@@ -566,4 +608,55 @@ A 20 ms fallback with a 20 us step ended in NaN after 459 s. A fallback
 from all nodes at zero, with or without a supply ramp, ends in NaN at its
 first step. An .ic set the start of the fallback only with Newton and
 stepping switched off (optran 0 0 0), so a settled start would need an
-.ic of every node. Open.
+.ic of every node.
+
+Scratch runs of this landing started the fallback from the operating point
+with HOLD high, which converges by gmin stepping. ``optran 0 0 0`` then
+runs the transient from that state with HOLD low. At tt a 3 ms fallback left
+GP 46 mV below VCMI with the output balanced within 0.3 mV. After 20 ms the
+differential output had run to 1.08 V and the RRL output to 116 mV, and a 10
+ms fallback ended in NaN at tt and at ss_cold, the stop of item 8. The held
+phase therefore has no settled operating point to find, because its
+differential modes run away when they are left long enough. A stab deck
+that takes every .ac from 20 us of HOLD low after the HOLD operating point
+gives at tt and ff_hot pm_dm of 89.6 and 90.2 deg (91.0 and 90.8 deg from
+the sign-off's fallback), pm_cm of 63.4 and 60.4 deg (63.5 and 60.4 deg)
+and a0 of 93.3 and 79.4 dB, as before. It stops at ss_cold with the NaN of
+item 8. A gp_shift taken from one
+operating point with the capnet clamps open and every other block in HOLD
+was planned, which needs a bench that repeats riegel_analog's wiring with
+the HOLD net split, and is not built. Open.
+
+46. Held RRL loop below unity at every frequency
+------------------------------------------------
+The stab deck of item 45 at tt gives a held RRL loop gain of 0.58 from 1 Hz
+to about 300 Hz, falling above, so pm_rrl finds no crossing. The sense
+pseudo-resistors put the sense corner near 1 kHz by design, above the RRL's
+own crossover of roughly 600 Hz. Held, Cs then blocks the DC that the
+integrator needs, and the loop gain is the integrator's gain at the corner,
+flat below it. Chopped, the 10 kHz ripple lies above the corner, so the
+chopped loop is not affected. The design review's plan places the held
+crossover near 500 Hz, which needs a sense corner well below it, for
+example 50 Hz for a held DC gain of about 12. That takes sense
+pseudo-resistors about 20 times higher, whose drop for ten times the
+integrator pair's gate current must stay under 20 mV, and a slower
+recovery of the sense nodes after HOLD (item 47). Not built. Open.
+
+47. Second wake-up still converging in the RRL
+----------------------------------------------
+In mismatch samples 4 and 6 of wake_mm it is the second wake-up, at -5 mV
+after the 20 us power-down pulse, that fails the drift check. The first
+wake-up moves 0.078 and 0.067 mV over its last five periods, the second
+0.110 and 0.108 mV. The period averages of sample 4 show why. At HOLD release
+the output steps by about 202 mV within one period, and Cs carries the step
+onto the sense nodes, which then differ by about 120 mV. They decay through
+the sense pseudo-resistors by about 0.6 a period. The integrator, reset to
+zero in HOLD, first jumps with the sign of the signal and then creeps by
+steps that shrink by the same factor. The output moves 6 to 8 uV for each mV
+of the integrator's voltage, so its tail is the RRL still converging, not
+the glitch (the integrator's settled voltage differs by only 7 mV between
++5 and -5 mV). A first attempt holds the sense short for one half period
+after HOLD through two latches clocked by PH1 and PH2, so that the sense
+nodes open after the output has settled. It was drawn in a scratch copy of
+rrl but not run, and it is not in the design. The capnet common mode was
+also seen to ramp by about 2.3 mV/ms in both windows. Open.
