@@ -138,7 +138,11 @@ Gate current left on in any one of chop_fb, cmfb, bias, capnet or pfl, and
 off everywhere else, stops the run. In chop_fb either switch with a
 terminal on FP stops it, while at the last good point OUTP, OUTN, FP and FN
 all sit at 0.469508 V. A single ELT at those biases, at Vds = 0 or at up to
-50 V gives finite currents, so the failing bias has not been found. The
+50 V gives finite currents, so the failing bias has not been found. A
+rebuild of the kit's PSP source with a print of every non-finite
+gate-channel current stops at the same time, and its first prints come when
+every terminal voltage is already NaN. The NaN therefore enters through a
+derivative or another device, which is not yet found. The
 gate current is a real leakage that sets i_pd and gp_shift, so it stays on
 in the sign-off and the kit's cards are not edited. The cause lies in the
 evaluation of the kit's PSP NMOS gate current on some Newton iterate, not
