@@ -590,6 +590,17 @@ in the stab bench. The schematic, layout and sign-off runs of
 this change are open. The chop_fb and pfl switches load each output with
 another 6.1 nS each at ff_hot through the same gate current.
 
+A second mend keeps a = 2 um and shortens the four switches to L = 0.13 um
+in the pseudo-symmetric form, the device of the OTA's HOLD short. Its gate
+conductance is 1.21, 0.12 and 0.01 nS at ff_hot, tt and ss_cold, and its
+on-resistance 0.16, 0.28 and 1.06 kOhm, so at ss_cold it drops 53 mV for 1
+uA and works as one more cascode. In a scratch copy the OTA's layout script
+drew it with Magic and KLayout DRC clean but for Gat.f, a netgen match and
+the project's LU.b and wide-metal rules clean. The stab bench at ff_hot on
+that extraction gave a0 of 87.2 dB, pm_dm 90.6 deg and pm_cm 60.2 deg. The
+stab runs at tt and ss_cold, the offset and ripple of the chop bench and
+the noise bench were not run, so the change is not yet in the design.
+
 45. Held phase leaves two differential modes without a DC path
 --------------------------------------------------------------
 With the clock held and HOLD low, the OTA's differential output has no DC
