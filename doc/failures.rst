@@ -142,8 +142,15 @@ all sit at 0.469508 V. A single ELT at those biases, at Vds = 0 or at up to
 rebuild of the kit's PSP source with a print of every non-finite
 gate-channel current stops at the same time, and its first prints come when
 every terminal voltage is already NaN. The NaN therefore enters through a
-derivative or another device, which is not yet found. The
-gate current is a real leakage that sets i_pd and gp_shift, so it stays on
+derivative or another device, which is not yet found. On a scratch copy
+of chop at ss_cold sample 2, which stops again at 100.003 us, the r3_cmc
+warnings turned out to come from the first operating-point attempt, not
+from the edge. The kit's rhigh and rppd cards leave vmax at its default
+of 9.9e9 V, and the warnings appear while that attempt has nodes at NaN,
+before gmin stepping recovers. At the last good point before the stop the
+largest rhigh voltage is 0.32 V (bias XRM) and no r3_cmc inner node
+floats. Ideal resistors in clkgen's delay lines moved the stop from 0.1 to
+0.7 ms. The gate current is a real leakage that sets i_pd and gp_shift, so it stays on
 in the sign-off and the kit's cards are not edited. The cause lies in the
 evaluation of the kit's PSP NMOS gate current on some Newton iterate, not
 in a node of the circuit that was found. Open.
