@@ -653,8 +653,8 @@ the HOLD net split, and is not built. Open.
 ------------------------------------------------
 The stab deck of item 45 at tt gives a held RRL loop gain of 0.58 from 1 Hz
 to about 300 Hz, falling above, so pm_rrl finds no crossing. The sense
-pseudo-resistors put the sense corner near 1 kHz by design, above the RRL's
-own crossover of roughly 600 Hz. Held, Cs then blocks the DC that the
+pseudo-resistors put the sense corner near 1 kHz by design, above the
+roughly 600 Hz at which the chopped RRL loop is estimated to cross unity. Held, Cs then blocks the DC that the
 integrator needs, and the loop gain is the integrator's gain at the corner,
 flat below it. Chopped, the 10 kHz ripple lies above the corner, so the
 chopped loop is not affected. The design review's plan places the held
