@@ -206,7 +206,7 @@ landing, unless they name another run.
        input impedance from 75 to 140 MOhm at tt (wake bench).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
        ``doc/failures.rst`` item 42
-     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
+     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where in sample 4 the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
    * - R6
      - Power-down current counted from VDD alone; the PFL's VCM clamps leak
        7.8 nA at ff_hot.

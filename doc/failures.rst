@@ -130,7 +130,8 @@ the clock held high and HOLD released by a 1 us ramp (KLU, rshunt, 0.1 us
 step limit), stops within 5 s of CPU at 2.604 us, as the power block's HOLDX
 begins to rise. With ngspice's debug output on it reports the node VCM as
 NaN, so a device evaluation returns NaN and Newton has no solution at any
-step, which is why no step limit or tolerance carries every run. With the
+step, which would explain why no step limit or tolerance carries every run.
+With the
 kit's PSP gate-current switch (swigate) set to zero for the NMOS card in a
 scratch copy of the model cards, the deck runs through 20 ms. Zero for the
 PMOS card alone, or switching off impact ionisation or GIDL, does not help.
@@ -149,11 +150,12 @@ from the edge. The kit's rhigh and rppd cards leave vmax at its default
 of 9.9e9 V, and the warnings appear while that attempt has nodes at NaN,
 before gmin stepping recovers. At the last good point before the stop the
 largest rhigh voltage is 0.32 V (bias XRM) and no r3_cmc inner node
-floats. Ideal resistors in clkgen's delay lines moved the stop from 0.1 to
-0.7 ms. The gate current is a real leakage that sets i_pd and gp_shift, so it stays on
-in the sign-off and the kit's cards are not edited. The cause lies in the
-evaluation of the kit's PSP NMOS gate current on some Newton iterate, not
-in a node of the circuit that was found. Open.
+floats. Ideal resistors in clkgen's delay lines, in that scratch copy only,
+moved the stop from 0.1 to 0.7 ms. Whether the three ss_cold stops have the
+scratch deck's source of NaN is not shown. The gate current is a real
+leakage that sets i_pd and gp_shift, so it stays on in the sign-off and the
+kit's cards are not edited. No node of the circuit was found that a
+designer would mend. Open.
 
 9. HOLD gates drawing current in power-down
 -------------------------------------------
@@ -585,8 +587,8 @@ is 0.97 nA at ff_hot and changes by 6.0 nS per volt of channel voltage, 0.6
 nS at tt and 0.06 nS at ss_cold, so only ff_hot loses gain. The boosted
 cascode adds 1.2 nS and the PMOS side 0.3 nS. At the cascode sources the
 same conductance was negligible beside the fold node's 2 uS, and at the
-cascode drains it sets a flat gain of 79.4 dB above the doublet. The block
-deck's operating point with GP, GN at VCMI gives the same conductances as
+cascode drains it holds the gain flat at 79.4 dB, with no doublet left.
+The block deck's operating point with GP, GN at VCMI gives the same conductances as
 with GP, GN 0.2 V lower, as the fallback leaves them, so the loss is real
 and not an artifact of the transient operating point. The smallest ELT
 (a = 0.85 um, L = 0.13 um, inner form) draws 0.59 nS per volt at ff_hot and
@@ -636,28 +638,29 @@ Scratch runs of this landing started the fallback from the operating point
 with HOLD high, which converges by gmin stepping. ``optran 0 0 0`` then
 runs the transient from that state with HOLD low. At tt a 3 ms fallback left
 GP 46 mV below VCMI with the output balanced within 0.3 mV. After 20 ms the
-differential output had run to 1.08 V and the RRL output to 116 mV, and a 10
-ms fallback ended in NaN at tt and at ss_cold, the stop of item 8. The held
+differential output had run to 1.08 V and the fold nodes XP, XN lay 116 mV
+apart. A 10 ms fallback at tt and a 20 ms one at ss_cold ended in NaN, as
+in item 8. The held
 phase therefore has no settled operating point to find, because its
 differential modes run away when they are left long enough. A stab deck
 that takes every .ac from 20 us of HOLD low after the HOLD operating point
 gives at tt and ff_hot pm_dm of 89.6 and 90.2 deg (91.0 and 90.8 deg from
 the sign-off's fallback), pm_cm of 63.4 and 60.4 deg (63.5 and 60.4 deg)
 and a0 of 93.3 and 79.4 dB, as before. It stops at ss_cold with the NaN of
-item 8. A gp_shift taken from one
-operating point with the capnet clamps open and every other block in HOLD
-was planned, which needs a bench that repeats riegel_analog's wiring with
-the HOLD net split, and is not built. Open.
+item 8. A gp_shift taken from one operating point with the capnet clamps
+open and every other block in HOLD was planned, which needs a bench that
+repeats riegel_analog's wiring with the HOLD net split, and is not built.
+Open.
 
 46. Held RRL loop below unity at every frequency
 ------------------------------------------------
 The stab deck of item 45 at tt gives a held RRL loop gain of 0.58 from 1 Hz
 to about 300 Hz, falling above, so pm_rrl finds no crossing. The sense
 pseudo-resistors put the sense corner near 1 kHz by design, above the
-roughly 600 Hz at which the chopped RRL loop is estimated to cross unity. Held, Cs then blocks the DC that the
-integrator needs, and the loop gain is the integrator's gain at the corner,
-flat below it. Chopped, the 10 kHz ripple lies above the corner, so the
-chopped loop is not affected. The design review's plan places the held
+roughly 600 Hz at which the chopped RRL loop is estimated to cross unity.
+Held, Cs then blocks the DC that the integrator needs, and the loop gain is
+the integrator's gain at the corner, flat below it. Chopped, the 10 kHz
+ripple lies above the corner, so the chopped loop is not affected. The design review's plan places the held
 crossover near 500 Hz, which needs a sense corner well below it, for
 example 50 Hz for a held DC gain of about 12. That takes sense
 pseudo-resistors about 20 times higher, whose drop for ten times the
@@ -669,7 +672,8 @@ recovery of the sense nodes after HOLD (item 47). Not built. Open.
 In mismatch samples 4 and 6 of wake_mm it is the second wake-up, at -5 mV
 after the 20 us power-down pulse, that fails the drift check. The first
 wake-up moves 0.078 and 0.067 mV over its last five periods, the second
-0.110 and 0.108 mV. The period averages of sample 4 show why. At HOLD release
+0.110 and 0.108 mV. The period averages of sample 4 show why, and sample 6
+was not traced. At HOLD release
 the output steps by about 202 mV within one period, and Cs carries the step
 onto the sense nodes, which then differ by about 120 mV. They decay through
 the sense pseudo-resistors by about 0.6 a period. The integrator, reset to
