@@ -587,17 +587,17 @@ is 0.97 nA at ff_hot and changes by 6.0 nS per volt of channel voltage, 0.6
 nS at tt and 0.06 nS at ss_cold, so only ff_hot loses gain. The boosted
 cascode adds 1.2 nS and the PMOS side 0.3 nS. At the cascode sources the
 same conductance was negligible beside the fold node's 2 uS, and at the
-cascode drains it holds the gain flat at 79.4 dB, with no doublet left.
-The block deck's operating point with GP, GN at VCMI gives the same conductances as
-with GP, GN 0.2 V lower, as the fallback leaves them, so the loss is real
+cascode drains it holds the gain flat at 79.4 dB, with no doublet left. The
+block deck's operating point with GP, GN at VCMI gives the same conductances
+as with GP, GN 0.2 V lower, as the fallback leaves them, so the loss is real
 and not an artifact of the transient operating point. The smallest ELT
-(a = 0.85 um, L = 0.13 um, inner form) draws 0.59 nS per volt at ff_hot and
-needs 92 mV to pass 1.1 uA at 0.65 V at ss_cold, which the cascode drain
-allows. In the block deck it lowers the OTA's own output conductance to
-2.1 nS a side, which by the ratio of conductances gives about 90.7 dB
-in the stab bench. The schematic, layout and sign-off runs of
-this change are open. The chop_fb and pfl switches load each output with
-another 6.1 nS each at ff_hot through the same gate current.
+(a = 0.85 um, L = 0.13 um, inner form) draws 0.59 nS per volt at ff_hot and needs
+92 mV to pass 1.1 uA at 0.65 V at ss_cold, which the cascode drain allows.
+In the block deck it lowers the OTA's own output conductance to 2.1 nS a
+side, which by the ratio of conductances gives about 90.7 dB in the stab
+bench. The schematic, layout and sign-off runs of this change are open. The
+chop_fb and pfl switches load each output with another 6.1 nS each at ff_hot
+through the same gate current.
 
 A second mend keeps a = 2 um and shortens the four switches to L = 0.13 um
 in the pseudo-symmetric form, the device of the OTA's HOLD short. Its gate
@@ -660,12 +660,12 @@ pseudo-resistors put the sense corner near 1 kHz by design, above the
 roughly 600 Hz at which the chopped RRL loop is estimated to cross unity.
 Held, Cs then blocks the DC that the integrator needs, and the loop gain is
 the integrator's gain at the corner, flat below it. Chopped, the 10 kHz
-ripple lies above the corner, so the chopped loop is not affected. The design review's plan places the held
-crossover near 500 Hz, which needs a sense corner well below it, for
-example 50 Hz for a held DC gain of about 12. That takes sense
-pseudo-resistors about 20 times higher, whose drop for ten times the
-integrator pair's gate current must stay under 20 mV, and a slower
-recovery of the sense nodes after HOLD (item 47). Not built. Open.
+ripple lies above the corner, so the chopped loop is not affected. The
+design review's plan places the held crossover near 500 Hz, which needs a
+sense corner well below it, for example 50 Hz for a held DC gain of
+about 12. That takes sense pseudo-resistors about 20 times higher, whose drop for
+ten times the integrator pair's gate current must stay under 20 mV, and a
+slower recovery of the sense nodes after HOLD (item 47). Not built. Open.
 
 47. Second wake-up still converging in the RRL
 ----------------------------------------------
