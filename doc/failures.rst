@@ -686,3 +686,25 @@ after HOLD through two latches clocked by PH1 and PH2, so that the sense
 nodes open after the output has settled. It was drawn in a scratch copy of
 rrl but not run, and it is not in the design. The capnet common mode was
 also seen to ramp by about 2.3 mV/ms in both windows. Open.
+
+48. Transient step limit and CPU time
+-------------------------------------
+Every transient deck runs with a 50 ns step limit (item 8), which costs
+about 1.9 times the CPU of a run without it: a chop run at ss_cold took
+420 s with the limit and 218 s without it, three runs sharing the machine.
+The CPU time of the whole sign-off is over its aim, so three ways to drop
+the limit were tried on the chop bench. Without a limit (ngspice then takes
+0.2 us as its largest step), samples 3 and 4 of six at tt and samples 1 and
+2 of three at ss_cold stopped with 'timestep too small' at 0.7 ms, the clock
+edge at which HOLD falls. Sample 3 at ss_cold, which stops at 0.5 ms with
+the limit, ran through. With a 100 ns limit, sample 2 at tt stopped at the
+same edge. A second transient in the same control block, run with the
+50 ns limit after the first had stopped, finished, but signoff voids a run
+whose log holds the first one's error, so the rerun gave no figure. A
+pulse source of its own with breakpoints every 25 ns from 0.69 to 0.72 ms
+carried all four samples at tt past the edge (offset 2.7 to 7.0 uV, ripple
+7.6 to 8.3 mVpp), but took 38,700 time points a run against about 26,000
+without a limit, so it saved little. The same source with breakpoints every
+50 ns from 0.695 to 0.705 ms let samples 3 and 4 stop at 0.7 ms again. The
+50 ns limit stays on every transient deck, and CI's CPU time stays over its
+aim. Open.
