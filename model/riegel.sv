@@ -84,6 +84,8 @@ module riegel_model #(
     real rhs     [0:SOLVED-1];
 
     real pole_state [0:POLES-1];
+    real pole_decay [0:POLES-1];
+    real pole_drive [0:POLES-1];
     real noise      = 0.0;
     int  seed       = SEED;
 
@@ -282,11 +284,127 @@ module riegel_model #(
             eliminate();
         end
         for (int node = GP; node <= ON; node++) v[node] = rhs[node - GP];
-        // swing limits of the output stage
+        limit_swing();
+    endtask
+
+    task automatic limit_swing();
         for (int node = OP; node <= ON; node++) begin
             if (v[node] > VOUT_HIGH) v[node] = VOUT_HIGH;
             if (v[node] < VOUT_LOW)  v[node] = VOUT_LOW;
         end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Fixed step
+    // ------------------------------------------------------------------------
+    // Between edges the plates stay put, so a step of STEP is linear in the
+    // old node levels and the pin moves, z' = A z + B du + c + d n, with
+    // M = Cuu + STEP G and A = M^-1 Cuu. The maps of both phases are made
+    // once, because Icarus takes about a microsecond a statement and the
+    // general solve costs some hundred statements.
+    localparam int MAP = SOLVED * SOLVED + 7 * SOLVED + 2;
+    real maps    [0:2*MAP-1];
+    real map_now [0:MAP-1];
+
+    real column [0:SOLVED-1];
+    real result [0:SOLVED-1];
+
+    // result = M^-1 column
+    task automatic times_inverse(input int phase);
+        build(STEP, (phase == PHASE1) ? 1.0 : -1.0, 1'b0, 0.0);
+        for (int k = 0; k < SOLVED; k++) rhs[k] = column[k];
+        eliminate();
+        for (int k = 0; k < SOLVED; k++) result[k] = rhs[k];
+    endtask
+
+    task automatic store_result(input int offset);
+        for (int k = 0; k < SOLVED; k++) maps[offset + k] = result[k];
+    endtask
+
+    // Layout of a map: A by rows, then the columns for the pin moves of P and
+    // N, for VCMI and VCM, for the OTA input n, the couplings of the pins to
+    // the solved nodes, and the total capacitance at each pin.
+    task automatic make_map(input int phase);
+        real cuu    [0:SOLVED*SOLVED-1];
+        real couple [0:2*SOLVED-1];
+        int  base;
+        real g_out, chop;
+        g_out = GM / A0;
+        chop  = (phase == PHASE1) ? 1.0 : -1.0;
+        base  = (phase - PHASE1) * MAP;
+        state = phase;
+        connect(phase);
+        for (int k = 0; k < CAPS; k++) charge[k] = 0.0;
+        for (int k = 0; k < NODES; k++) v[k] = 0.0;
+        build(0.0, chop, 1'b0, 0.0);
+        for (int k = 0; k < SOLVED * SOLVED; k++) cuu[k] = matrix[k];
+        for (int pin = 0; pin < 2; pin++) begin
+            v[PIN_P + pin] = 1.0;
+            build(0.0, chop, 1'b0, 0.0);
+            for (int k = 0; k < SOLVED; k++) couple[pin * SOLVED + k] = rhs[k];
+            v[PIN_P + pin] = 0.0;
+        end
+        for (int j = 0; j < SOLVED; j++) begin
+            for (int k = 0; k < SOLVED; k++) column[k] = cuu[k * SOLVED + j];
+            times_inverse(phase);
+            for (int k = 0; k < SOLVED; k++) maps[base + k * SOLVED + j] = result[k];
+        end
+        for (int pin = 0; pin < 2; pin++) begin
+            for (int k = 0; k < SOLVED; k++) column[k] = couple[pin * SOLVED + k];
+            times_inverse(phase);
+            store_result(base + SOLVED * SOLVED + pin * SOLVED);
+        end
+        column[0] = STEP / RPSEUDO;  column[1] = STEP / RPSEUDO;  column[2] = 0.0;  column[3] = 0.0;
+        times_inverse(phase);
+        store_result(base + SOLVED * SOLVED + 2 * SOLVED);
+        column[0] = 0.0;  column[1] = 0.0;
+        column[2] = STEP * (g_out + GM_CMFB);  column[3] = STEP * (g_out + GM_CMFB);
+        times_inverse(phase);
+        store_result(base + SOLVED * SOLVED + 3 * SOLVED);
+        column[2] = STEP * chop * GM / 2.0;  column[3] = -STEP * chop * GM / 2.0;
+        times_inverse(phase);
+        store_result(base + SOLVED * SOLVED + 4 * SOLVED);
+        for (int k = 0; k < 2 * SOLVED; k++) maps[base + SOLVED * SOLVED + 5 * SOLVED + k] = couple[k];
+        maps[base + MAP - 2] = 0.0;
+        maps[base + MAP - 1] = 0.0;
+        for (int k = 0; k < CAPS; k++) begin
+            if (plate_a[k] == PIN_P || plate_b[k] == PIN_P) maps[base + MAP - 2] += cap[k];
+            if (plate_a[k] == PIN_N || plate_b[k] == PIN_N) maps[base + MAP - 1] += cap[k];
+        end
+    endtask
+
+    // one step of STEP by the map of the present phase; the pins hold their
+    // levels of the last step in v until set_levels
+    task automatic fast_step(output bit done, output real q_p, output real q_n);
+        real z0, z1, z2, z3, du_p, du_n, n, y0, y1, y2, y3;
+        z0   = v[GP];
+        z1   = v[GN];
+        z2   = v[OP];
+        z3   = v[ON];
+        du_p = INP + OFFSET / 2.0 - v[PIN_P];
+        du_n = INN - OFFSET / 2.0 - v[PIN_N];
+        n    = noise + ota_offset;
+        y0 = map_now[0]  * z0 + map_now[1]  * z1 + map_now[2]  * z2 + map_now[3]  * z3
+           + map_now[16] * du_p + map_now[20] * du_n + map_now[24] * VCMI + map_now[28] * VCM + map_now[32] * n;
+        y1 = map_now[4]  * z0 + map_now[5]  * z1 + map_now[6]  * z2 + map_now[7]  * z3
+           + map_now[17] * du_p + map_now[21] * du_n + map_now[25] * VCMI + map_now[29] * VCM + map_now[33] * n;
+        y2 = map_now[8]  * z0 + map_now[9]  * z1 + map_now[10] * z2 + map_now[11] * z3
+           + map_now[18] * du_p + map_now[22] * du_n + map_now[26] * VCMI + map_now[30] * VCM + map_now[34] * n;
+        y3 = map_now[12] * z0 + map_now[13] * z1 + map_now[14] * z2 + map_now[15] * z3
+           + map_now[19] * du_p + map_now[23] * du_n + map_now[27] * VCMI + map_now[31] * VCM + map_now[35] * n;
+        done = $abs(GM * (y0 - y1 + n)) <= ISLEW;
+        if (!done) return;
+        q_p = map_now[44] * du_p - map_now[36] * (y0 - z0) - map_now[37] * (y1 - z1)
+                                 - map_now[38] * (y2 - z2) - map_now[39] * (y3 - z3);
+        q_n = map_now[45] * du_n - map_now[40] * (y0 - z0) - map_now[41] * (y1 - z1)
+                                 - map_now[42] * (y2 - z2) - map_now[43] * (y3 - z3);
+        v[GP] = y0;
+        v[GN] = y1;
+        v[OP] = y2;
+        v[ON] = y3;
+        v[PIN_P] += du_p;
+        v[PIN_N] += du_n;
+        limit_swing();
     endtask
 
     // ------------------------------------------------------------------------
@@ -296,20 +414,30 @@ module riegel_model #(
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
+    // decay and drive of each relaxation process over dt
+    task automatic pole_terms(input int k, input real dt, output real decay, output real drive);
+        real f_pole;
+        f_pole = POLE_LOW * $pow(10.0, k / 2.0);
+        decay  = $exp(-2.0 * PI * f_pole * dt);
+        drive  = $sqrt((1.0 - decay * decay) * NOISE_WHITE * NOISE_WHITE * NOISE_CORNER / POLES_PER_LOG);
+    endtask
+
     // white plus 1/f at the OTA input, held for the step dt
     task automatic next_noise(input real dt);
-        real white, flicker, decay, f_pole;
+        real flicker, decay, drive;
+        bit  fixed;
         if (noise_scale == 0.0) return;
-        white   = NOISE_WHITE * NOISE_WHITE;
+        fixed   = $abs(dt - STEP) < 1.0e-6 * STEP;
         flicker = 0.0;
         for (int k = 0; k < POLES; k++) begin
-            f_pole = POLE_LOW * $pow(10.0, k / 2.0);
-            decay  = $exp(-2.0 * PI * f_pole * dt);
-            pole_state[k] = decay * pole_state[k]
-                          + $sqrt((1.0 - decay * decay) * white * NOISE_CORNER / POLES_PER_LOG) * normal();
+            if (fixed) begin
+                decay = pole_decay[k];
+                drive = pole_drive[k];
+            end else pole_terms(k, dt, decay, drive);
+            pole_state[k] = decay * pole_state[k] + drive * normal();
             flicker += pole_state[k];
         end
-        noise = noise_scale * (flicker + $sqrt(white / (2.0 * dt)) * normal());
+        noise = noise_scale * (flicker + NOISE_WHITE / $sqrt(2.0 * dt) * normal());
     endtask
 
     // ------------------------------------------------------------------------
@@ -332,30 +460,42 @@ module riegel_model #(
         for (int k = 0; k < CAPS; k++) charge[k] = cap[k] * (v[plate_a[k]] - v[plate_b[k]]);
     endtask
 
+    function automatic bit running(input int s);
+        return s == PHASE1 || s == PHASE2;
+    endfunction
+
     task automatic advance();
         real now, dt, q_p, q_n, before_p, before_n, after_p, after_n;
         int  next;
+        bit  done;
         now  = $realtime * 1.0e-9;
         dt   = now - t_last;
         next = state_now();
+        done = 1'b0;
         // step in the present state
-        set_levels(state);
-        pin_charge(before_p, before_n);
-        if (state == PHASE1 || state == PHASE2) begin
-            if (dt > 0.0) next_noise(dt);
-            integrate(dt);
+        if (running(state) && dt > 0.0) next_noise(dt);
+        if (running(state) && $abs(dt - STEP) < 1.0e-6 * STEP && v[GROUND] == VSS) fast_step(done, q_p, q_n);
+        if (!done) begin
+            store_charge();
+            pin_charge(before_p, before_n);
+            set_levels(state);
+            if (running(state)) integrate(dt);
+            store_charge();
+            pin_charge(after_p, after_n);
+            q_p = after_p - before_p;
+            q_n = after_n - before_n;
         end
-        store_charge();
-        pin_charge(after_p, after_n);
-        q_p = after_p - before_p;
-        q_n = after_n - before_n;
         // switch in zero time
         if (next != state) begin
+            store_charge();
             state = next;
             connect(state);
             set_levels(state);
             pin_charge(before_p, before_n);
-            if (state == PHASE1 || state == PHASE2) integrate(0.0);
+            if (running(state)) begin
+                integrate(0.0);
+                for (int k = 0; k < MAP; k++) map_now[k] = maps[(state - PHASE1) * MAP + k];
+            end
             store_charge();
             pin_charge(after_p, after_n);
             q_p += after_p - before_p;
@@ -396,9 +536,17 @@ module riegel_model #(
         // input-referred noise moved to the OTA input
         noise_scale = CIN / (CIN + CFB + CP);
         if (NOISE_WHITE == 0.0) noise_scale = 0.0;
-        for (int k = 0; k < POLES; k++) pole_state[k] = 0.0;
+        for (int k = 0; k < POLES; k++) begin
+            pole_state[k] = 0.0;
+            pole_terms(k, STEP, pole_decay[k], pole_drive[k]);
+        end
         for (int k = 0; k < CAPS; k++) charge[k] = 0.0;
         for (int k = 0; k < NODES; k++) v[k] = 0.0;
+        make_map(PHASE1);
+        make_map(PHASE2);
+        for (int k = 0; k < CAPS; k++) charge[k] = 0.0;
+        for (int k = 0; k < NODES; k++) v[k] = 0.0;
+        state = OFF;
         connect(OFF);
         OUTP = 0.0;
         OUTN = 0.0;
