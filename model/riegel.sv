@@ -9,39 +9,42 @@
 `timescale 1ns/1ps
 
 module riegel_model #(
+    // Defaults are typical-corner values. Fitted ones come from the model
+    // bench's block runs (riegel/model.py), the others from README section 2
+    // and the netlists.
     // time base
     parameter real STEP          = 0.5e-6,     // s, longest step between events
     // capacitors, per side
-    parameter real CIN           = 10.01e-12,  // input capacitor
-    parameter real CFB           = 242e-15,    // feedback capacitor
-    parameter real CPF           = 242e-15,    // positive-feedback capacitor
-    parameter real CP            = 1.0e-12,    // parasitic at GP, OTA input included
-    parameter real CBOTTOM       = 100e-15,    // AP bottom plate and wires
-    parameter real CWIRE         = 40e-15,     // INP pin wire
-    parameter real CLOAD         = 2.3e-12,    // output, 2 pF bench load included
+    parameter real CIN           = 10.013e-12, // input capacitor
+    parameter real CFB           = 242.06e-15, // feedback capacitor
+    parameter real CPF           = 242.06e-15, // positive-feedback capacitor
+    parameter real CP            = 740.7e-15,  // at GP, OTA input included
+    parameter real CBOTTOM       = 118.8e-15,  // AP bottom plate, switches and wires
+    parameter real CWIRE         = 81.2e-15,   // INP pin, switches and wires
+    parameter real CLOAD         = 2.489e-12,  // output, 2 pF bench load included
     parameter real CIN_MISMATCH  = 0.0,        // (P - N) / mean
     parameter real CFB_MISMATCH  = 0.0,        // (P - N) / mean
     // OTA and loops
-    parameter real A0            = 46.0e3,     // open-loop DC gain
-    parameter real GM            = 61e-6,      // S, differential transconductance
-    parameter real ISLEW         = 4e-6,       // A, largest differential output current
-    parameter real GM_CMFB       = 10e-6,      // S, common-mode feedback
-    parameter real VOUT_LOW      = 0.25,       // output swing limits
+    parameter real A0            = 24.32e3,    // open-loop DC gain, RRL output open
+    parameter real GM            = 57.61e-6,   // S, differential transconductance
+    parameter real ISLEW         = 4e-6,       // A, tail current
+    parameter real GM_CMFB       = 14e-6,      // S, CMFB pair, I / (n UT) at 0.5 uA
+    parameter real VOUT_LOW      = 0.25,       // output swing limits of the plan
     parameter real VOUT_HIGH     = 0.75,
     // input bias
-    parameter real RPSEUDO       = 350e6,      // pseudo-resistor, GP to VCMI
-    parameter real VCMI          = 0.30,       // input bias of the OTA
-    // residues
+    parameter real RPSEUDO       = 1.170e9,    // pseudo-resistor, GP to VCMI
+    parameter real VCMI          = 0.5425,     // input bias of the OTA
+    // residues, worst of the six mismatch samples at tt
     parameter real OFFSET        = 7.0e-6,     // input-referred residual offset
     parameter real RIPPLE        = 8.4e-3,     // Vpp, output square wave
     // noise, input-referred, held phase
-    parameter real NOISE_WHITE   = 50e-9,      // V/rtHz
-    parameter real NOISE_CORNER  = 3.0e3,      // Hz, 1/f corner
+    parameter real NOISE_WHITE   = 36.50e-9,   // V/rtHz
+    parameter real NOISE_CORNER  = 14.34e3,    // Hz, 1/f corner
     parameter int  SEED          = 1,
     // power
     parameter real T_START       = 58.6e-6,    // s, reference start-up
-    parameter real I_ACTIVE      = 13.2e-6,    // A
-    parameter real I_POWER_DOWN  = 9.6e-9      // A
+    parameter real I_ACTIVE      = 13.15e-6,   // A
+    parameter real I_POWER_DOWN  = 9.6e-9      // A, ff_hot, the one corner measured
 ) (
     input  real  VDD,
     input  real  VSS,
@@ -173,7 +176,7 @@ module riegel_model #(
         plate_a[13] = PIN_N; plate_b[13] = GROUND;   // pin wire N
     endtask
 
-    // driven node levels; the offset stands in series with the pins
+    // driven node levels, offset in series with the pins
     task automatic set_levels(input int s);
         v[GROUND] = VSS;
         v[PIN_P]  = INP + OFFSET / 2.0;
@@ -321,9 +324,9 @@ module riegel_model #(
         for (int k = 0; k < SOLVED; k++) maps[offset + k] = result[k];
     endtask
 
-    // Layout of a map: A by rows, then the columns for the pin moves of P and
-    // N, for VCMI and VCM, for the OTA input n, the couplings of the pins to
-    // the solved nodes, and the total capacitance at each pin.
+    // A map holds A by rows, then the columns for the pin moves of P and N,
+    // for VCMI and VCM and for the OTA input n, then the couplings of the
+    // pins to the solved nodes and the total capacitance at each pin.
     task automatic make_map(input int phase);
         real cuu    [0:SOLVED*SOLVED-1];
         real couple [0:2*SOLVED-1];
@@ -373,8 +376,8 @@ module riegel_model #(
         end
     endtask
 
-    // one step of STEP by the map of the present phase; the pins hold their
-    // levels of the last step in v until set_levels
+    // one step of STEP by the map of the present phase, pins in v from the
+    // last step
     task automatic fast_step(output bit done, output real q_p, output real q_n);
         real z0, z1, z2, z3, du_p, du_n, n, y0, y1, y2, y3;
         z0   = v[GP];

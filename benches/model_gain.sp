@@ -1,0 +1,33 @@
+riegel model bench: transistor gain, +1 mV then -1 mV through the electrode model
+* ----------------------------------------------------------------------------
+* model_gain.sp : period-averaged gain of the macro, as benches/gain.sp
+* ----------------------------------------------------------------------------
+* Deck of the model bench at the typical corner. riegel/model.py writes it
+* out with the corner's header and cells in front. It repeats benches/gain.sp
+* in a deck of its own, so the model bench shares no result with the gain
+* bench.
+.include $ROOT/ip/riegel.spice
+.include $ROOT/benches/common.sp
+.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
+
+* differential source, +1 mV then -1 mV with a 1 us edge at 1.425 ms
+VDD  VDD  0  {vdd}
+VSP  SP  0  PWL(0 {vcm+0.5m}  1.425m {vcm+0.5m}  1.426m {vcm-0.5m})
+VSN  SN  0  PWL(0 {vcm-0.5m}  1.425m {vcm-0.5m}  1.426m {vcm+0.5m})
+
+* power-down falls at 20 us, so the sequencer starts from its reset
+VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
+
+.save v(SP) v(SN) v(OUTP) v(OUTN)
+* KLU and 1 TOhm from each node to ground, failures item 8
+.option klu rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+* step limit, failures item 8
+tran 0.2u 2.1m 0 50n
+let vin  = v(SP) - v(SN)
+let vout = v(OUTP) - v(OUTN)
+wrdata model_gain.txt vin vout
+.endc
+.end
