@@ -13,6 +13,7 @@ all: seq
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/records.mk
 
 # what the tests and measurements import
 deps:

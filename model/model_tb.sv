@@ -4,8 +4,10 @@
 // The model is driven through the electrode pair from a differential source
 // and a common-mode source, and each model step is written to the record
 // as time, vin, vout, ready, pd, vpin and iin. The plusarg +case names the
-// stimulus. Fitted parameters come in by defparam from the file
-// model_parameters.svh when the macro FITTED is defined.
+// stimulus. With +average=1 the record holds one line a chopper period,
+// each value its mean over the period. Fitted parameters come in by
+// defparam from the file model_parameters.svh when the macro FITTED is
+// defined. STEP sets the step of the model and the electrodes alike.
 //
 //   case      differential source             common-mode source
 //   gain      +1 mV, -1 mV from 1.425 ms      none
@@ -47,7 +49,9 @@ module model_tb #(
     real   source_time [$];
     real   source_value[$];
 
-    riegel_model dut (
+    riegel_model #(
+        .STEP  (STEP)
+    ) dut (
         .VDD   (vdd_pin),
         .VSS   (vss_pin),
         .INP   (inp),
@@ -61,7 +65,8 @@ module model_tb #(
     );
 
     electrode #(
-        .MISMATCH (ELECTRODE_MISMATCH)
+        .MISMATCH (ELECTRODE_MISMATCH),
+        .STEP     (STEP)
     ) electrodes (
         .SP       (sp),
         .SN       (sn),
@@ -80,14 +85,16 @@ module model_tb #(
     // ------------------------------------------------------------------------
     always #50_000 clk = ~clk;
 
+    // linear between the file's points, searched on from the last call,
+    // because time only rises
+    int cursor = 0;
+
     function automatic real from_file(input real t);
-        int k;
-        if (source_time.size() == 0 || t <= source_time[0]) return 0.0;
-        k = 0;
-        while (k + 1 < source_time.size() && source_time[k + 1] < t) k++;
-        if (k + 1 == source_time.size()) return source_value[k];
-        return source_value[k] + (source_value[k + 1] - source_value[k])
-                                 * (t - source_time[k]) / (source_time[k + 1] - source_time[k]);
+        if (t <= source_time[0]) return source_value[0];
+        while (cursor + 1 < source_time.size() && source_time[cursor + 1] < t) cursor++;
+        if (cursor + 1 == source_time.size()) return source_value[cursor];
+        return source_value[cursor] + (source_value[cursor + 1] - source_value[cursor])
+                                      * (t - source_time[cursor]) / (source_time[cursor + 1] - source_time[cursor]);
     endfunction
 
     task automatic sources();
@@ -113,18 +120,54 @@ module model_tb #(
     // ------------------------------------------------------------------------
     // Record
     // ------------------------------------------------------------------------
-    always @(dut.stepped)
-        if (record)
-            $fwrite(record, "%.9e %.9e %.9e %0d %0d %.9e %.9e\n", $realtime * 1.0e-9, sp - sn, outp - outn,
-                    ready === 1'b1, pd === 1'b1, inp - inn, (dut.input_current_p - dut.input_current_n) / 2.0);
+    localparam real PERIOD = 100e-6;
+
+    int  average   = 0;
+    real span      = 0.0;
+    real sum_vin   = 0.0;
+    real sum_vout  = 0.0;
+    real sum_vpin  = 0.0;
+    real sum_iin   = 0.0;
+    real t_step    = 0.0;
+
+    // Each model value holds over the step that it ends, as the model's
+    // implicit steps take it.
+    always @(dut.stepped) begin : recording
+        real t, dt, iin;
+        t   = $realtime * 1.0e-9;
+        iin = (dut.input_current_p - dut.input_current_n) / 2.0;
+        if (record && !average)
+            $fwrite(record, "%.9e %.9e %.9e %0d %0d %.9e %.9e\n", t, sp - sn, outp - outn,
+                    ready === 1'b1, pd === 1'b1, inp - inn, iin);
+        if (record && average && t > t_step) begin
+            dt        = t - t_step;
+            span     += dt;
+            sum_vin  += (sp - sn) * dt;
+            sum_vout += (outp - outn) * dt;
+            sum_vpin += (inp - inn) * dt;
+            sum_iin  += iin * dt;
+            if (span > PERIOD * (1.0 - 1.0e-6)) begin
+                $fwrite(record, "%.9e %.9e %.9e %0d %0d %.9e %.9e\n", t - span / 2.0, sum_vin / span,
+                        sum_vout / span, ready === 1'b1, pd === 1'b1, sum_vpin / span, sum_iin / span);
+                span     = 0.0;
+                sum_vin  = 0.0;
+                sum_vout = 0.0;
+                sum_vpin = 0.0;
+                sum_iin  = 0.0;
+            end
+        end
+        t_step = t;
+    end
 
     initial begin
-        real t, value;
+        real   t, value;
+        string line;
         if (!$value$plusargs("case=%s", case_name))      case_name   = "gain";
         if (!$value$plusargs("record=%s", record_name))  record_name = "model.txt";
         if (!$value$plusargs("stop=%f", stop))           stop        = 2.1e-3;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude   = 1e-3;
         if (!$value$plusargs("frequency=%f", frequency)) frequency   = 10.0;
+        if (!$value$plusargs("average=%d", average))     average     = 0;
         // Icarus reads a string only in static code, so the case becomes a number here
         if      (case_name == "gain") stimulus = GAIN;
         else if (case_name == "wake") stimulus = WAKE;
@@ -137,7 +180,10 @@ module model_tb #(
             if (!$value$plusargs("source=%s", source_name)) $fatal(1, "case file needs +source=FILE");
             source = $fopen(source_name, "r");
             if (!source) $fatal(1, "cannot read %s", source_name);
-            while ($fscanf(source, "%f %f\n", t, value) == 2) begin
+            // lines that start with # are comments, any other line holds t and vin
+            while ($fgets(line, source)) begin
+                if (line.len() == 0 || line[0] == "#") continue;
+                if ($sscanf(line, "%f %f", t, value) != 2) $fatal(1, "%s: unreadable line %s", source_name, line);
                 source_time.push_back(t);
                 source_value.push_back(value);
             end

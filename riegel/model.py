@@ -28,6 +28,10 @@ PERIOD  = 100e-6            # s, 10 kHz chopper
 HIGH    = (1.0e-3, 1.4e-3)  # s, +1 mV window, as the gain bench
 LOW     = (1.7e-3, 2.1e-3)  # s, -1 mV window
 GAIN_STOP = 2.1e-3          # s, end of both gain runs
+# The model's gain rises by about 0.03 dB from a step of 0.5 us to its
+# limit, so the gain runs at two finer steps and must agree to CONVERGED.
+GAIN_STEPS = (0.25e-6, 0.125e-6)
+CONVERGED  = 0.01           # dB
 TYPICAL = "tt"
 
 # common-mode rejection at 50 Hz
@@ -362,11 +366,10 @@ def write_parameters(params, folder):
     return path
 
 
-def run_model(folder, name, case, params, bench=None, stop=GAIN_STOP, amplitude=None):
-    """Compiles the model bench with the parameters and runs one case; the
-    record's path."""
-    folder = Path(folder)
-    work = folder / name
+def run_model(folder, name, case, params, bench=None, stop=GAIN_STOP, amplitude=None, plusargs=()):
+    """Compiles the model bench with the parameters and runs one case, and
+    returns the record's path."""
+    work = Path(folder).resolve() / name
     work.mkdir(exist_ok=True)
     write_parameters(params, work)
     image = work / "model_tb.vvp"
@@ -381,6 +384,7 @@ def run_model(folder, name, case, params, bench=None, stop=GAIN_STOP, amplitude=
     arguments = ["vvp", "-n", str(image), f"+case={case}", f"+record={record}", f"+stop={stop:.9g}"]
     if amplitude is not None:
         arguments.append(f"+amplitude={amplitude:.9g}")
+    arguments += list(plusargs)
     simulated = subprocess.run(arguments, cwd=work, capture_output=True, text=True)
     (work / "vvp.log").write_text(simulated.stdout + simulated.stderr, encoding="ascii", errors="replace")
     if simulated.returncode != 0 or "FATAL" in simulated.stdout + simulated.stderr:
@@ -487,9 +491,16 @@ def transistor_gain(folder, header, netlist, clock):
 def model_figures(folder, params, header, netlist, clock):
     """Gain and CMRR of the model with the fitted parameters."""
     quiet = dict(params, NOISE_WHITE=0.0)
-    record = clock.run("model_gain", run_model, folder, "model_gain", "gain", quiet)
-    data = record_vectors(record, GAIN_STOP)
-    gain = step_gain(data["time"], data["vin"], data["vout"])
+    gains = []
+    for step in GAIN_STEPS:
+        name = f"model_gain_{step * 1e9:.0f}ns"
+        record = clock.run(name, run_model, folder, name, "gain", quiet, {"STEP": step})
+        data = record_vectors(record, GAIN_STOP)
+        gains.append(step_gain(data["time"], data["vin"], data["vout"]))
+    if abs(gains[1] - gains[0]) > CONVERGED:
+        raise ModelError(f"model gain moves {gains[1] - gains[0]:.4f} dB from a step of {GAIN_STEPS[0]:g} s "
+                         f"to {GAIN_STEPS[1]:g} s, more than {CONVERGED} dB")
+    gain = gains[1]
 
     library, section = cap_section(header)
     sigma = mismatch_sigma(library, section)
