@@ -8,7 +8,8 @@ reset test with iverilog in the folder named by SIGNOFF_DIR, runs each with
 vvp, and prints `failures = N` and `unknown_outputs = N`. A failed compile or
 run, or a summary that is missing, repeated or garbled, prints a message on
 stderr, no figure, and exits with status 1. Each bench prints its summary
-just before $finish, so a bench that stops early gives no figure.
+just before $finish and stops with $fatal past a fixed simulated time, so a
+bench that stops early or runs on gives no figure.
 """
 
 import os
@@ -23,7 +24,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 CHECKS  = "checks"
 MODEL   = ("rtl/seq.sv", "model/electrode.sv", "model/riegel.sv")
 REPORTS = ("FAIL", "UNKNOWN")
-SHOWN   = 20      # report lines copied to stderr a bench
+SHOWN   = 20      # report lines of each bench echoed on stderr
 
 
 class LogicError(Exception):
