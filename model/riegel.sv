@@ -109,6 +109,13 @@ module riegel_model #(
     logic hold_logic;
     logic ready_logic;
 
+    // The sequencer's reset starts high and falls at time zero, as the
+    // co-simulation's bridge gives it. A reset held low from the start has
+    // no falling edge, and READY stayed unknown until the first clock.
+    logic sequencer_reset_n = 1'b1;
+    initial sequencer_reset_n <= 1'b0;
+    always @(bias_ok or PD) sequencer_reset_n <= bias_ok & ~PD;
+
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
@@ -119,7 +126,7 @@ module riegel_model #(
         .N_READY (2)
     ) sequencer (
         .clk   (CLK & ~PD),
-        .rst_n (bias_ok & ~PD),
+        .rst_n (sequencer_reset_n),
         .hold  (hold_logic),
         .ready (ready_logic)
     );
