@@ -13,7 +13,8 @@ with ``-g2012``. Its module ``riegel_model`` has the pins of the SPICE top
 ``rtl/seq.sv`` with N_HOLD = 6 and N_READY = 2, so HOLD and READY come from
 the sequencer's own counts. The sequencer's clock is CLK gated by PD, as
 clkgen on the cut supply VDDD gives it, and its reset is BIAS_OK and not PD,
-as in ``ip/power.spice``.
+as in ``ip/power.spice``. The reset starts high and falls at time zero, as
+the co-simulation's bridge gives it, so READY is never unknown.
 
 The signal path is a network of capacitors with the nodes GP, GN, OUTP and
 OUTN. Each capacitor keeps its charge, and at each chopper edge its plates
