@@ -276,7 +276,92 @@ with a cubic baseline. CMRR is the differential gain over the gain from
 common mode to differential output. The figure moves by less than 0.01 dB
 from a step of 0.5 us to one of 0.25 us.
 
-6. Limits of the model
+6. Results
+----------
+The figures below come from ``signoff sim signoff/riegel.toml model
+--corner CORNER`` of this landing, with every block as a schematic but the
+drawn chop_in, chop_fb, cmfb and ota as extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model gain (dB)
+     - 32.177
+     - 32.156
+     - 32.106
+   * - Transistor gain (dB)
+     - 32.158
+     -
+     -
+   * - Gain error (dB, row model_gain, at most 0.2)
+     - 0.020
+     -
+     -
+   * - CMRR at 50 Hz (dB, row cmrr_50, at least 80)
+     - 102.0
+     - 93.9
+     - 97.0
+   * - OTA gain A0 in the held loop
+     - 24.3e3
+     - 73.7e3
+     - 3.54e3
+   * - RPSEUDO (GOhm)
+     - 1.17
+     - 0.32
+     - 0.51
+
+The model's own runs at tt with a step of 0.125 us give the figures below
+beside those of the transistor benches in README section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Wake-up at +5 mV (ms)
+     - 1.000
+     - 1.00
+   * - Input impedance at +5 mV (MOhm)
+     - 138
+     - 189
+   * - Edge glitch at +5 mV (mVpp)
+     - 74.3
+     - 82.2
+   * - Gain from +5 to +4 mV (dB)
+     - 32.18
+     - 32.16
+
+Each part of the bench took the wall and CPU time below at tt, one run at a
+time beside the work of other projects on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall (s)
+     - CPU (s)
+   * - capnet deck
+     - 0.2
+     - 0.2
+   * - held deck, four transient operating points
+     - 88.9
+     - 88.8
+   * - model gain, two steps
+     - 1.7
+     - 1.7
+   * - model CMRR, three runs
+     - 14.5
+     - 14.5
+   * - transistor gain, tt only
+     - 264.0
+     - 262.9
+
+7. Limits of the model
 ----------------------
 The model has no switch resistance, no non-overlap gap and no charge
 injection, so its edge glitch comes from charge sharing alone. Its only
