@@ -14,6 +14,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/plots.mk
 
 # what the tests and measurements import
 deps:
