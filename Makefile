@@ -15,6 +15,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
+include mk/plots.mk
 
 # what the tests and measurements import
 deps:
