@@ -708,3 +708,30 @@ without a limit, so it saved little. The same source with breakpoints every
 50 ns from 0.695 to 0.705 ms let samples 3 and 4 stop at 0.7 ms again. The
 50 ns limit stays on every transient deck, and CI's CPU time stays over its
 aim. Open.
+
+49. Power grid of the sequencer's flow on a small core
+------------------------------------------------------
+With its core sized from a utilisation target, the stock flow gave the
+sequencer a core about 45 um wide and stopped in the power grid step with
+PDN-0185, because the platform's TopMetal1 straps need about 54 um of core
+width. ``flow/config.mk`` now sets a 95 by 95 um die with a 60 um core.
+Closed.
+
+50. Sequencer of the model unknown after the first power-down
+--------------------------------------------------------------
+The first model fed the sequencer's reset with BIAS_OK and not PD, with
+BIAS_OK low from time zero. The reset then never had a falling edge, and
+the sequencer's clock was gated off in power-down, so HOLD and READY were
+unknown until the first clock edge after PD fell (25 us in the logic
+benches). The logic bench and the reset test each counted one failure. The
+transistor runs do not show it, because the co-simulation's bridge gives
+the reset a falling edge at time zero. The model's reset now starts high
+and falls at time zero in the same way, and both benches count none.
+Closed.
+
+51. Flow bench and the netlist check of a command bench
+-------------------------------------------------------
+With ``cell = "seq"``, signoff refused every figure of the flow bench,
+because the command never reads ``$SIGNOFF_NETLIST``. The flow reads the
+RTL and the kit's Liberty, not a transistor netlist, so the bench has no
+``cell`` key. Closed.
