@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# results.py : results tables of the datasheet and README
+# ----------------------------------------------------------------------------
+"""Generates the results tables of doc/datasheet.rst and README.md from a
+finished sign-off run, between the marker lines 'results begin' and
+'results end' of each file.
+
+    python3 doc/results.py build/signoff/riegel/spec/values.csv
+
+Each row of signoff/riegel.toml and its included limits gets one line, in
+file order, with its figure at each corner (a range over mismatch samples),
+the netlist that made it and its status. A row listed in signoff/pending is
+pending whatever its figures.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+CONFIG  = ROOT / "signoff" / "riegel.toml"
+PENDING = ROOT / "signoff" / "pending"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TARGETS = {
+    ROOT / "doc" / "datasheet.rst": ("rst", ".. results begin", ".. results end"),
+    ROOT / "README.md":             ("md",  "<!-- results begin -->", "<!-- results end -->"),
+}
+SOURCES = {
+    "model": "model",
+    "logic": "RTL in Icarus",
+    "flow":  "stock flow",
+    "ron":   "chop_in extracted",
+}
+
+
+class ResultsError(ValueError):
+    """A run, a configuration or a target that cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+def rows(config=CONFIG):
+    """Every [[spec]] of the configuration and its includes, in file order."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    specs = []
+    include = data.get("include")
+    if include:
+        with open(ROOT / include, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    specs += data.get("spec", [])
+    if not specs:
+        raise ResultsError(f"{config}: no [[spec]] row")
+    return specs
+
+
+def pending_rows(path=PENDING, name="riegel"):
+    """Names of the rows that signoff/pending lists."""
+    listed = set()
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            listed.add(parts[2])
+    return listed
+
+
+def values(path):
+    """{row: {corner: ([value], netlist)}} from signoff's values.csv."""
+    table = {}
+    with open(path, newline="", encoding="utf-8") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: not a values table")
+        for record in reader:
+            corner = next((c for c in CORNERS if record["where"].startswith(c)), None)
+            if corner is None:
+                raise ResultsError(f"{path}: unknown corner in {record['where']!r}")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: unreadable value {record['value']!r}") from None
+            entry = table.setdefault(record["row"], {}).setdefault(corner, ([], record["netlist"]))
+            entry[0].append(value)
+    if not table:
+        raise ResultsError(f"{path}: no value")
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None and low != high:
+        return f"{low:g} to {high:g}"
+    if low is not None and high is not None:
+        return f"{low:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def cell(found, samples=1):
+    if not found:
+        return "none"
+    low, high = min(found), max(found)
+    text = f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    if len(found) < samples:
+        text += f", {samples - len(found)} of {samples} none"
+    return text
+
+
+def within(spec, value):
+    return spec.get("min", value) <= value <= spec.get("max", value)
+
+
+def source(spec, netlists):
+    bench = spec["figure"].split(".", 1)[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if "extracted" in netlists:
+        return "transistors, core extracted"
+    return "transistors, schematics" if netlists else ""
+
+
+def table_rows(specs, figures, listed):
+    lines = []
+    for spec in specs:
+        corners = spec.get("corners", list(CORNERS))
+        found = figures.get(spec["name"], {})
+        samples = spec.get("samples", 1)
+        cells, netlists, every, complete = [], set(), [], True
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+                continue
+            numbers, netlist = found.get(corner, ([], None))
+            cells.append(cell(numbers, samples))
+            every += numbers
+            complete = complete and len(numbers) >= samples
+            if netlist:
+                netlists.add(netlist)
+        met = complete and all(within(spec, value) for value in every)
+        if spec["name"] in listed:
+            status = "pending"
+        else:
+            status = "met" if met else "missed"
+        if spec.get("stretch"):
+            status += ", stretch"
+        unit = spec.get("unit", "")
+        lines.append([f"{spec.get('about', spec['name'])} ({spec['name']})",
+                      f"{limit_text(spec)} {unit}".strip(), *cells, source(spec, netlists), status])
+    return lines
+
+
+HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status"]
+
+
+def render(lines, form):
+    if form == "md":
+        out = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+        out += ["| " + " | ".join(line) + " |" for line in lines]
+        return out
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [HEADER] + lines:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {item}" if item else "     -" for item in line[1:]]
+    return out
+
+
+def replace_between(text, begin, end, body):
+    lines = text.split("\n")
+    try:
+        first = lines.index(begin)
+        last = lines.index(end)
+    except ValueError:
+        raise ResultsError(f"markers {begin!r} and {end!r} not found") from None
+    if last <= first:
+        raise ResultsError(f"marker {end!r} before {begin!r}")
+    return "\n".join(lines[:first + 1] + [""] + body + [""] + lines[last:])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/results.py")
+    parser.add_argument("values", help="values.csv of a finished signoff run")
+    args = parser.parse_args(argv)
+    try:
+        lines = table_rows(rows(), values(args.values), pending_rows())
+        for path, (form, begin, end) in TARGETS.items():
+            text = path.read_text(encoding="utf-8")
+            path.write_text(replace_between(text, begin, end, render(lines, form)), encoding="utf-8")
+    except (ResultsError, OSError, KeyError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,10 +8,12 @@ the dose that an implant takes near a radiotherapy field. The macro has a power-
 pin and a defined wake-up. It uses sg13_lv devices only, on one 1.08 to 1.32 V
 supply, from 0 to 70 C.
 
-This landing closes part of the corners and mismatch runs and draws the first
-cells of the core. The input choppers, the feedback chopper, the CMFB and the OTA
-are drawn in Magic and simulated as extracted in every bench. The other blocks are
-schematics. Rows still open stand in `signoff/pending` with their reasons.
+The input chopper, the feedback chopper, the CMFB and the OTA are drawn in Magic
+and simulated as extracted in every bench. The other blocks are schematics. A
+real-number SystemVerilog model with parameters from corner block runs carries the
+long records, the sequencer has a self-checking bench around the model, and it goes
+through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`. Rows
+still open stand in `signoff/pending` with their reasons.
 
 ## 1. Design
 
@@ -153,9 +155,10 @@ Giraldo's model from its drawn ring.
 The project needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Python 3
 with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
 installed on this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. The Python packages that the tests and measurements import (NumPy and
-pytest) are listed in `requirements.txt`, and `make test` and `make bench` install
-them first.
+signed off. The Python packages that the tests, measurements and plots import
+(NumPy, pytest and Matplotlib) are listed in `requirements.txt`, and `make test` and
+`make bench` install them first. The sequencer's flow uses the OpenROAD flow scripts
+in `$FLOW_HOME`.
 
 Run the gain bench at the typical corner:
 
@@ -170,7 +173,15 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of it on a clean clone.
-Items not yet met or built stand in `signoff/pending`, each with its reason.
+Items not yet met or built stand in `signoff/pending`, each with its reason. The
+targets below run outside CI.
+
+| Target | What it does |
+|---|---|
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (`flow/run.sh`); the flow's own `make lvs` fails as installed and is not run |
+| `make records` | the model's 10 Hz sine with THD, 60 s record and synthetic ECG, `doc/records.rst` |
+| `make plots` | the datasheet's plots from a finished sign-off run in `build/signoff/riegel` |
+| `make crossings` | the shortest benches at five corner crossings, `doc/crossings.rst` |
 
 ## 5. Departures from the plan
 
@@ -198,7 +209,9 @@ The following changes were made against the architecture, for the reasons given.
 
 ## 6. Documents
 
-`doc/design_review.rst` holds the review items with the runs that cover them,
-`doc/failures.rst` each design failure met on the way with its cause and fix,
-`doc/layout.rst` the drawn cells with their checks and ELT widths, and
-`doc/crossings.rst` the shortest benches at the corner crossings.
+`doc/datasheet.rst` is the macro's datasheet. `doc/design_review.rst` holds the
+review items with the runs that cover them, `doc/failures.rst` each design failure
+met on the way with its cause and fix, `doc/layout.rst` the drawn cells with their
+checks and ELT widths, `doc/model.rst` the real-number model and its bench,
+`doc/records.rst` the model's long records, and `doc/crossings.rst` the shortest
+benches at the corner crossings.
