@@ -2,19 +2,21 @@
 # results.py : results tables of the datasheet and README
 # ----------------------------------------------------------------------------
 """Generates the results tables of doc/datasheet.rst and README.md from a
-finished sign-off run, between the marker lines 'results begin' and
+finished sign-off run's spec folder, between the marker lines 'results begin' and
 'results end' of each file.
 
-    python3 doc/results.py build/signoff/riegel/spec/values.csv
+    python3 doc/results.py build/signoff/riegel/spec
 
 Each row of signoff/riegel.toml and its included limits gets one line, in
 file order, with its figure at each corner (a range over mismatch samples),
 the netlist that made it and its status. A row listed in signoff/pending is
-pending whatever its figures.
+pending whatever its figures, and a row that some run left without a figure
+is not measured. A 3sigma row is judged on the mean plus three sample
+standard deviations.
 """
 
 import argparse
-import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -27,11 +29,12 @@ TARGETS = {
     ROOT / "doc" / "datasheet.rst": ("rst", ".. results begin", ".. results end"),
     ROOT / "README.md":             ("md",  "<!-- results begin -->", "<!-- results end -->"),
 }
+LOGS    = ("run.log", "post.log", "command.log")
 SOURCES = {
     "model": "model",
     "logic": "RTL in Icarus",
     "flow":  "stock flow",
-    "ron":   "chop_in extracted",
+    "ron":   "chop_in, extracted",
 }
 
 
@@ -68,25 +71,38 @@ def pending_rows(path=PENDING, name="riegel"):
     return listed
 
 
-def values(path):
-    """{row: {corner: ([value], netlist)}} from signoff's values.csv."""
+def values(spec_folder, specs):
+    """{row: {corner: [value]}} from the figures that each run printed.
+
+    signoff's values.csv leaves out a row that some run could not measure,
+    so every run folder, spec/BENCH/CORNER or spec/BENCH/CORNER_sample_N, is
+    read for lines 'name = number' in its logs.
+    """
+    folder = Path(spec_folder)
+    if not folder.is_dir():
+        raise ResultsError(f"{folder}: no run folder")
     table = {}
-    with open(path, newline="", encoding="utf-8") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise ResultsError(f"{path}: not a values table")
-        for record in reader:
-            corner = next((c for c in CORNERS if record["where"].startswith(c)), None)
+    for spec in specs:
+        bench, name = spec["figure"].split(".", 1)
+        pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
+        for run in sorted((folder / bench).glob("*")):
+            corner = next((c for c in CORNERS if run.name == c or run.name.startswith(c + "_sample_")), None)
             if corner is None:
-                raise ResultsError(f"{path}: unknown corner in {record['where']!r}")
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise ResultsError(f"{path}: unreadable value {record['value']!r}") from None
-            entry = table.setdefault(record["row"], {}).setdefault(corner, ([], record["netlist"]))
-            entry[0].append(value)
+                continue
+            found = []
+            for log in LOGS:
+                if (run / log).is_file():
+                    found += pattern.findall((run / log).read_text(encoding="utf-8", errors="replace"))
+            if len(found) > 1:
+                raise ResultsError(f"{run}: {name} printed {len(found)} times")
+            for text in found:
+                try:
+                    number = float(text)
+                except ValueError:
+                    raise ResultsError(f"{run}: unreadable {name} {text!r}") from None
+                table.setdefault(spec["name"], {}).setdefault(corner, []).append(number)
     if not table:
-        raise ResultsError(f"{path}: no value")
+        raise ResultsError(f"{folder}: no figure in any run")
     return table
 
 
@@ -116,13 +132,13 @@ def within(spec, value):
     return spec.get("min", value) <= value <= spec.get("max", value)
 
 
-def source(spec, netlists):
+def source(spec):
+    """Netlist of a row's bench. signoff/riegel.toml simulates the drawn
+    cells (chop_in, chop_fb, cmfb, ota) from their extraction in every
+    transistor bench, although values.csv names the run's netlist
+    'schematic' in a configuration of kind models."""
     bench = spec["figure"].split(".", 1)[0]
-    if bench in SOURCES:
-        return SOURCES[bench]
-    if "extracted" in netlists:
-        return "transistors, core extracted"
-    return "transistors, schematics" if netlists else ""
+    return SOURCES.get(bench, "transistors, core extracted")
 
 
 def table_rows(specs, figures, listed):
@@ -131,27 +147,33 @@ def table_rows(specs, figures, listed):
         corners = spec.get("corners", list(CORNERS))
         found = figures.get(spec["name"], {})
         samples = spec.get("samples", 1)
-        cells, netlists, every, complete = [], set(), [], True
+        cells, every, complete = [], [], True
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
                 continue
-            numbers, netlist = found.get(corner, ([], None))
+            numbers = found.get(corner, [])
             cells.append(cell(numbers, samples))
             every += numbers
             complete = complete and len(numbers) >= samples
-            if netlist:
-                netlists.add(netlist)
-        met = complete and all(within(spec, value) for value in every)
+        judged = every
+        if spec.get("statistic") == "3sigma" and len(every) > 1:
+            mean = sum(every) / len(every)
+            sigma = (sum((value - mean) ** 2 for value in every) / (len(every) - 1)) ** 0.5
+            judged = [mean + 3 * sigma]
         if spec["name"] in listed:
             status = "pending"
+        elif not all(within(spec, value) for value in judged):
+            status = "missed"
         else:
-            status = "met" if met else "missed"
+            status = "met" if complete else "not measured"
         if spec.get("stretch"):
             status += ", stretch"
         unit = spec.get("unit", "")
-        lines.append([f"{spec.get('about', spec['name'])} ({spec['name']})",
-                      f"{limit_text(spec)} {unit}".strip(), *cells, source(spec, netlists), status])
+        limit = f"{limit_text(spec)} {unit}".strip()
+        if spec.get("statistic"):
+            limit += f", {spec['statistic']} of the samples"
+        lines.append([f"{spec.get('about', spec['name'])} ({spec['name']})", limit, *cells, source(spec), status])
     return lines
 
 
@@ -184,10 +206,11 @@ def replace_between(text, begin, end, body):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/results.py")
-    parser.add_argument("values", help="values.csv of a finished signoff run")
+    parser.add_argument("spec", help="spec folder of a finished signoff run")
     args = parser.parse_args(argv)
     try:
-        lines = table_rows(rows(), values(args.values), pending_rows())
+        specs = rows()
+        lines = table_rows(specs, values(args.spec, specs), pending_rows())
         for path, (form, begin, end) in TARGETS.items():
             text = path.read_text(encoding="utf-8")
             path.write_text(replace_between(text, begin, end, render(lines, form)), encoding="utf-8")

@@ -22,8 +22,9 @@ ROWS = [
 ]
 
 
-def lines():
-    return {line[0]: line for line in results.table_rows(ROWS, results.values(CASES / "values.csv"), set())}
+def lines(listed=()):
+    figures = results.values(CASES / "spec", ROWS)
+    return {line[0]: line for line in results.table_rows(ROWS, figures, set(listed))}
 
 
 def test_missed_corner_and_range():
@@ -37,24 +38,26 @@ def test_missed_corner_and_range():
 def test_missing_samples_are_not_met():
     offset = lines()["Offset (offset)"]
     assert offset[2:5] == ["3.5 to 7, 1 of 3 none", "", ""]
-    assert offset[6] == "missed"
+    assert offset[6] == "not measured"
 
 
 def test_model_row_and_pending():
-    model = results.table_rows(ROWS, results.values(CASES / "values.csv"), {"model_gain"})[2]
+    model = lines({"model_gain"})["Model (model_gain)"]
     assert model[5] == "model"
     assert model[6] == "pending"
     assert lines()["Model (model_gain)"][6] == "met"
 
 
-def test_garbled_values_fail(tmp_path):
-    bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value,unit,netlist\ngain,tt,abc,dB,extracted\n")
+@pytest.mark.parametrize("bench", ["bad", "twice"])
+def test_garbled_figures_fail(bench):
+    row = [{"name": "level", "figure": f"{bench}.level", "max": 1}]
     with pytest.raises(results.ResultsError):
-        results.values(bad)
-    bad.write_text("row,where,value,unit,netlist\ngain,nowhere,1,dB,extracted\n")
+        results.values(CASES / "spec", row)
+
+
+def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(results.ResultsError):
-        results.values(bad)
+        results.values(tmp_path / "none", ROWS)
 
 
 def test_markers_required():

@@ -59,72 +59,73 @@ which the comment line above the device gives.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot
 (1.32 V, 70 C, passives bcs). All figures in the table below come from
-`signoff run signoff/riegel.toml` of this landing (report in `build/signoff/riegel/`).
-Every bench simulates the whole macro with the input chopper, the feedback chopper,
-the CMFB and the OTA as drawn and extracted (core extracted), and the other blocks
+`signoff run signoff/riegel.toml` of this landing (report in `build/signoff/riegel/`),
+and `doc/results.py` writes the table from that run's folders, as it does the
+datasheet's. Every transistor bench simulates the whole macro with the input chopper,
+the feedback chopper, the CMFB and the OTA as drawn and extracted, and the other blocks
 as schematics with junction areas and estimated wire loads. The ron bench simulates
-the extracted input chopper alone. An empty cell is a corner that the row does not
-ask for, and ranges cover the mismatch samples.
+the extracted input chopper alone. Model rows come from the real-number model with
+parameters from the corner's block runs. An empty cell is a corner that the row does
+not ask for, ranges cover the mismatch samples, and "none" marks a run that gave no
+figure.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.16 | | | met |
-| Gain (gain) | 31.5 to 32.5 dB | 32.16 | 32.12 | 32.09 | met |
-| Input noise at 10 kHz, held-phase .noise estimate | 80 nV/rtHz | 56.4 | 55.9 | 64.2 | met |
-| Integrated noise 0.5 to 250 Hz, estimate (stretch) | 1.2 uVrms | 0.84 | 0.84 | 0.95 | met |
-| Residual offset, 6 mismatch samples | 20 uV | 1.2 to 7.0 | 0.5 to 8.8, 2 - | 3.4 to 4.4 | pending |
-| Output ripple, 6 mismatch samples | 20 mVpp | 7.0 to 8.4 | 8.9 to 12.0, 2 - | 5.6 to 7.3 | pending |
-| Wake-up at +5 mV | 2 ms | 1.00 | - | 1.00 | pending |
-| Power-down current, all pins | 20 nA | | | 9.6 | met |
-| Active current | 20 uA | 13.2 | | | met |
-| Differential loop phase margin | 60 deg | 91.0 | 89.3 | 90.8 | met |
-| CMFB loop phase margin | 45 deg | 63.5 | 66.0 | 60.4 | met |
-| RRL loop phase margin | 45 deg | none | 88.1 | none | pending |
-| Reference start-up | 250 us | 58.6 | 50.6 | 42.2 | met |
-| Input chopper on-resistance, extracted | 4.5 kOhm | 0.25 | 0.92 | 0.14 | met |
-| Input impedance at +5 mV | 25 MOhm | 189 | - | 164 | pending |
-| Shift of GP from VCMI | 20 mV | 119.0 | 15.2 | 207.7 | pending |
-| OTA open-loop gain | 80 dB | 93.3 | 98.8 | 79.4 | pending |
-| Gain from +5 to +4 mV (gain_range) | 31.5 to 32.5 dB | 32.16 | - | 32.10 | pending |
-| Edge glitch at +5 mV (glitch_range, stretch) | 20 mVpp | 82.2 | - | 72.0 | missed |
-| Wake-up at +5 and -5 mV, 6 mismatch samples | 2 ms | 0.98, 2 no figure | | | pending |
-| Wake-up after a 20 us PD pulse, 6 mismatch samples | 2 ms | 0.98, 2 no figure | | | pending |
-| RRL overshoot after HOLD release, 6 samples | 20 % | 1.2 to 2.2, 2 no figure | | | pending |
+<!-- results begin -->
 
-A dash marks one of the three runs that ngspice stopped at ss_cold (chop samples 2 and
-3, wake), and "no figure" a mismatch wake run whose output still moved more than
-0.1 mV over its last five periods (items 8 and 40 of `doc/failures.rst`). The
-operating points of the noise and stab benches converge only through ngspice's
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Closed-loop gain, whole circuit on transistors, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.16 |  |  | transistors, core extracted | met |
+| Closed-loop gain from period-averaged output, +-1 mV steps through the electrode model (gain) | 31.5 to 32.5 dB | 32.16 | 32.12 | 32.09 | transistors, core extracted | met |
+| Input noise at 10 kHz, .noise estimate with switches held in each phase (noise_10k) | at most 80 nV/rtHz | 56.38 | 55.91 | 64.18 | transistors, core extracted | met |
+| Residual input offset magnitude, untrimmed, fixed-seed mismatch (offset) | at most 20 uV | 1.234 to 6.96 | 0.5307 to 8.791, 2 of 6 none | 3.359 to 4.433 | transistors, core extracted | pending |
+| Differential output ripple at 10 kHz, fixed-seed mismatch (ripple) | at most 20 mVpp | 7.05 to 8.351 | 8.929 to 11.96, 2 of 6 none | 5.611 to 7.347 | transistors, core extracted | pending |
+| Power-down falling to READY with period-averaged output within 1 mV of settled (wakeup) | at most 2 ms | 1 | none | 1 | transistors, core extracted | pending |
+| Supply current in power-down (i_pd) | at most 20 nA |  |  | 9.562 | transistors, core extracted | met |
+| Supply current, active (i_active) | at most 20 uA | 13.18 |  |  | transistors, core extracted | met |
+| Integrated input noise 0.5 to 250 Hz, estimated from .noise (noise_int) | at most 1.2 uVrms | 0.8435 | 0.8383 | 0.9517 | transistors, core extracted | met, stretch |
+| CMRR at 50 Hz on the model, capacitor spread from mismatch runs (cmrr_50) | at least 80 dB | 102 | 93.94 | 97.02 | model | met, stretch |
+| Differential loop phase margin, switches held in each phase (pm_dm) | at least 60 deg | 91.04 | 89.29 | 90.77 | transistors, core extracted | met |
+| Common-mode feedback loop phase margin, switches held in each phase (pm_cm) | at least 45 deg | 63.5 | 65.97 | 60.42 | transistors, core extracted | met |
+| Ripple-reduction loop phase margin, switches held in each phase (pm_rrl) | at least 45 deg | none | 88.1 | none | transistors, core extracted | pending |
+| Reference start-up, from a supply ramp and from power-down falling (startup) | at most 250 us | 58.55 | 50.61 | 42.17 | transistors, core extracted | met |
+| Model gain against the transistors (model_gain) | at most 0.2 dB | 0.01951 |  |  | model | met |
+| Self-checking sequencer bench around the model, failed checks (logic_bench) | 0 | 0 |  |  | RTL in Icarus | met |
+| Sequencer reset test in Icarus, unknown outputs (logic_reset) | 0 | 0 |  |  | RTL in Icarus | met |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate (flow_slack) | at least 0 ns | 0.1241 |  |  | stock flow | met |
+| Routing and timing-rule violations after the stock flow (flow_violations) | 0 | 0 |  |  | stock flow | met |
+| Input chopper on-resistance at VCM +-5 mV, worst switch (ron_in) | at most 4.5 kOhm | 0.2486 | 0.9201 | 0.1406 | chop_in, extracted | met |
+| Differential input impedance from the mean input current at +5 mV (zin) | at least 25 MOhm | 188.8 | none | 163.8 | transistors, core extracted | pending |
+| Shift of GP, GN from VCMI at the operating point, magnitude (gp_shift) | at most 20 mV | 119 | 15.18 | 207.7 | transistors, core extracted | pending |
+| OTA open-loop DC gain from the differential loop gain (a0) | at least 80 dB | 93.32 | 98.83 | 79.41 | transistors, core extracted | pending |
+| Gain of a 1 mV step from +5 to +4 mV at the range limit, period-averaged (gain_range) | 31.5 to 32.5 dB | 32.16 | none | 32.1 | transistors, core extracted | pending |
+| Period-folded output ripple at +5 mV, chopper-edge glitch included (glitch_range) | at most 20 mVpp | 82.24 | none | 72 | transistors, core extracted | missed, stretch |
+| Wake-up at +5 mV, and at -5 mV after a 20 us PD pulse, fixed-seed mismatch (wakeup_mm) | at most 2 ms | 0.98, 2 of 6 none |  |  | transistors, core extracted | pending |
+| Wake-up at -5 mV after a 20 us power-down pulse on a settled macro, fixed-seed mismatch (wakeup_pulse) | at most 2 ms | 0.98, 2 of 6 none |  |  | transistors, core extracted | pending |
+| Differential output ripple, three sigma about the mean (ripple_3sigma) | at most 20 mVpp, 3sigma of the samples | 7.05 to 8.351 | 8.929 to 11.96, 2 of 6 none | 5.611 to 7.347 | transistors, core extracted | not measured, stretch |
+| Ripple envelope overshoot after HOLD release, fixed-seed mismatch (rrl_overshoot) | at most 20 % | 1.167 to 2.192, 2 of 6 none |  |  | transistors, core extracted | pending |
+| Closed-loop gain of the real-number model, parameters from the corner's block runs (gain_model) | 31.5 to 32.5 dB | 32.18 | 32.16 | 32.11 | model | met |
+
+<!-- results end -->
+
+Three transient runs stop at ss_cold with 'timestep too small' at a clock edge (chop
+samples 2 and 3, wake), and two mismatch wake runs (samples 4 and 6) still move more
+than 0.1 mV over their last five periods (items 8, 40 and 47 of `doc/failures.rst`).
+The operating points of the noise and stab benches converge only through ngspice's
 transient fallback, because the held phase leaves the OTA's differential output and
-the RRL integrator without a DC path (item 45). GP and GN are not settled there, so
-the noise figures are provisional, the GP shift reads far above the 2.8 mV (tt) and
--12.7 mV (ff_hot) of settled operating points in scratch decks, and the held RRL loop
-has no crossing at tt and ff_hot. Moving the OTA's NMOS chopper to the cascode drains
-took the offset from 32 to 233 uV (sign-off run of the previous landing) down to under 9 uV, but left the open-loop gain at
-ff_hot 0.6 dB short of its 80 dB (item 44). At 10 kHz the input pair makes 52 to 54 %
-of the noise power, the fold sinks 11 to 17 %, the PMOS top sources 15 to 16 %, the
-pseudo-resistors 7 to 15 % and the RRL 4 % (noise bench group table). The model, the
-sequencer's sign-off benches and its flow are not built yet, so their rows are
-pending.
+the RRL integrator without a DC path (item 45), so the noise figures are provisional,
+gp_shift reads far above settled values and the held RRL loop has no crossing at tt
+and ff_hot. The open-loop gain at ff_hot is 0.6 dB short of its 80 dB (item 44). The
+ripple row folds the output on 200 points a period and steps over the spike after
+each edge. Folded on the simulator's own time points, the tt samples of the same run
+read 13.6 to 15.6 mVpp, about twice the row's figure (datasheet, Figure 3). The
+planted capnet and sequencer faults are caught, and the chop_in fault stays a listed
+miss.
 
 Every transient deck runs with ngspice's KLU solver, 1 TOhm from each node to ground
-(`rshunt`) and a 50 ns step limit (item 8 of `doc/failures.rst`). The table below
-gives each bench's wall time a run in the `.ci/run` of this landing, with eight runs
-sharing eight cores. Means include the runs that stopped. The specification check
-took 1,446 s, and `.ci/run` on a clean clone with an empty HOME took 26 minutes
-25 seconds (exit 0, 319 tests passed, both configurations SIGNOFF OPEN).
-
-| Bench | Simulated | Runs | Wall time a run (s) |
-|---|---|---|---|
-| gain | 2.1 ms | 3 | 244 mean, 253 most |
-| chop | 2.0 ms | 18 | 215 mean, 250 most |
-| wake | 3.2 ms | 3 | 362 mean, 408 most |
-| wake_mm | 4.0 ms | 6 | 500 mean, 512 most |
-| supply | 2.2 ms | 2 | 233 mean, 239 most |
-| start | 1.0 ms | 3 | 107 mean, 111 most |
-| stab | .ac, 14 analyses | 3 | 343 mean, 651 most |
-| noise | .noise | 3 | 121 mean, 165 most |
-| ron | .op | 3 | under 1 |
+(`rshunt`) and a 50 ns step limit (item 8). Runs without the limit stop at the clock
+edge where HOLD falls (item 48). The specification check of this landing's sign-off
+run took 2,438 s and the faults 370 s, and the run used 264 CPU minutes while other
+work shared the machine. `.ci/run` is over its aim of 160 CPU minutes, which stands
+in `signoff/pending`.
 
 ## 3. Layout
 
@@ -140,6 +141,10 @@ of this landing measures them.
 | cmfb | 2,971 |
 | ota | 31,119 |
 | drawn core | 34,872 |
+
+The blocks not yet drawn are estimated at about 180,000 um2 and the sequencer's
+flow die at 9,025 um2, so the whole macro comes to about 224,000 um2 before
+floorplanning (datasheet, section 8).
 
 ![drawn cells](doc/layout_core.png)
 
