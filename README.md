@@ -124,8 +124,11 @@ Every transient deck runs with ngspice's KLU solver, 1 TOhm from each node to gr
 (`rshunt`) and a 50 ns step limit (item 8). Runs without the limit stop at the clock
 edge where HOLD falls (item 48). The specification check of this landing's sign-off
 run took 2,438 s and the faults 370 s, and the run used 264 CPU minutes while other
-work shared the machine. `.ci/run` is over its aim of 160 CPU minutes, which stands
-in `signoff/pending`.
+work shared the machine. `.ci/run` on a clean clone of this landing with an empty HOME
+exited 0 in 48 minutes 32 seconds on eight cores and used 291 CPU minutes (404 tests
+passed, both configurations SIGNOFF OPEN, figures identical to the sign-off run). That
+is over the aims of 30 minutes and 160 CPU minutes, and on two cores it would take
+about 146 minutes, over CI's limit of 120. The item stands in `signoff/pending`.
 
 ## 3. Layout
 
