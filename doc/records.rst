@@ -14,7 +14,9 @@ in Icarus through the electrode model, 51 kOhm parallel 47 nF a side, and
 writes one line a chopper period. ``python3 -m riegel.records`` computes
 the figures, and ``make records`` (``mk/records.mk``) runs the three records
 below into ``build/records``. They run outside CI. The figures in section 2
-come from one run of each target with the model of this landing.
+come from one run of each target with the model of this landing, made
+before the change to its sequencer's reset at time zero, which does not
+touch the signal path.
 
 .. list-table::
    :header-rows: 1
