@@ -652,6 +652,14 @@ open and every other block in HOLD was planned, which needs a bench that
 repeats riegel_analog's wiring with the HOLD net split, and is not built.
 Open.
 
+The model bench's held deck (``benches/model_held.sp``) adds one more
+case. With the RRL closed, its held .ac at tt gives the OTA a gain of
+only 488 (54 dB) in the loop and a closed-loop gain of 31.56 dB, because
+the fallback's operating point leaves the RRL's correction off its
+settled value. With the RRL output opened, as the stab bench opens it,
+the same deck gives 87.7 dB, against stab's 93.3 dB. The model bench
+therefore fits A0 with the RRL output opened, and says so in the deck.
+
 46. Held RRL loop below unity at every frequency
 ------------------------------------------------
 The stab deck of item 45 at tt gives a held RRL loop gain of 0.58 from 1 Hz
