@@ -654,9 +654,9 @@ Open.
 
 The model bench's held deck (``benches/model_held.sp``) adds one more
 case. With the RRL closed, its held .ac at tt gives the OTA a gain of
-only 488 (54 dB) in the loop and a closed-loop gain of 31.56 dB, because
-the fallback's operating point leaves the RRL's correction off its
-settled value. With the RRL output opened, as the stab bench opens it,
+only 488 (54 dB) in the loop and a closed-loop gain of 31.56 dB. Its
+operating point comes from the fallback, and the cause of the lower gain
+is not traced. With the RRL output opened, as the stab bench opens it,
 the same deck gives 87.7 dB, against stab's 93.3 dB. The model bench
 therefore fits A0 with the RRL output opened, and says so in the deck.
 
