@@ -24,8 +24,9 @@ VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* step limit, failures item 8
-tran 0.2u 2.1m 0 50n
+* No step limit: riegel.transient reruns a run that stops with one,
+* failures item 48
+tran 0.2u 2.1m
 let vin  = v(SP) - v(SN)
 let vout = v(OUTP) - v(OUTN)
 wrdata model_gain.txt vin vout

@@ -21,8 +21,9 @@ VPD  PDS  0  PWL(0 0  0.4m 0  0.40001m {vdd}  0.6m {vdd}  0.60001m 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* 50 ns step limit, failures item 8
-tran 0.2u 1m 0 50n
+* No step limit: riegel.transient reruns a run that stops with one,
+* failures item 48
+tran 0.2u 1m
 let vcmi    = v(XDUT.XANALOG.VCMI)
 let bias_ok = v(XDUT.XANALOG.BIAS_OK)
 wrdata start.txt vcmi bias_ok

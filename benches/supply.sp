@@ -19,8 +19,9 @@ VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0  1.5m 0  1.50001m {vdd})
 * where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
-* 50 ns step limit, failures item 8
-tran 0.2u 2.2m 0 50n
+* No step limit: riegel.transient reruns a run that stops with one,
+* failures item 48
+tran 0.2u 2.2m
 * Each pin's mean current is taken over whole clock periods, and the
 * magnitudes are summed, so current that one pin takes back from another
 * still counts.

@@ -21,8 +21,9 @@ VPD  PDS  0  PWL(0 {vdd}  0.05m {vdd}  0.05001m 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* 50 ns step limit, failures item 8
-tran 0.2u 3.2m 0 50n
+* No step limit: riegel.transient reruns a run that stops with one,
+* failures item 48
+tran 0.2u 3.2m
 let vout  = v(OUTP) - v(OUTN)
 let ready = v(READY)
 let pd    = v(PD)

@@ -22,8 +22,9 @@ VPD  PDS  0  PWL(0 {vdd}  0.02m {vdd}  0.02001m 0  2.0m 0  2.00001m {vdd}  2.02m
 .control
 set wr_singlescale
 set wr_vecnames
-* 50 ns step limit, failures item 8
-tran 0.2u 4.0m 0 50n
+* No step limit: riegel.transient reruns a run that stops with one,
+* failures item 48
+tran 0.2u 4.0m
 let vout  = v(OUTP) - v(OUTN)
 let ready = v(READY)
 let pd    = v(PD)

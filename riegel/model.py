@@ -11,7 +11,6 @@ on stderr, no figure, and exits with status 1.
 """
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -22,6 +21,8 @@ from pathlib import Path
 import numpy as np
 
 from riegel import measure
+from riegel.spice import SpiceError, environment, ngspice, write_deck
+from riegel.transient import run_transient
 
 ROOT    = Path(__file__).resolve().parent.parent
 PERIOD  = 100e-6            # s, 10 kHz chopper
@@ -64,7 +65,7 @@ PARAMETER_FILE = "model_parameters.svh"
 FALLBACK = "Transient op started"
 
 
-class ModelError(Exception):
+class ModelError(SpiceError):
     """A run or a fit that gives no figure."""
 
 
@@ -93,40 +94,6 @@ class Clock:
             handle.write("part wall_s cpu_s\n")
             for name, wall, cpu in self.parts:
                 handle.write(f"{name} {wall:.1f} {cpu:.1f}\n")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
-
-
-def write_deck(template, folder, header, netlist):
-    """The deck of benches/TEMPLATE with the corner's header and cells in front."""
-    source = ROOT / "benches" / template
-    if not source.is_file():
-        raise ModelError(f"{source}: no such deck")
-    lines = source.read_text(encoding="ascii").splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    path = Path(folder) / template
-    path.write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n", encoding="ascii")
-    return path
-
-
-def ngspice(deck, folder):
-    """Runs a deck in batch mode and returns its log; a failed run raises."""
-    log = Path(folder) / (Path(deck).stem + ".log")
-    with open(log, "w", encoding="ascii", errors="replace") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(encoding="ascii", errors="replace")
-    if status != 0:
-        raise ModelError(f"{deck}: ngspice exits with {status}, see {log}")
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
-            raise ModelError(f"{deck}: {line.strip()} (see {log})")
-    return text
 
 
 def printed(text, names, source):
@@ -480,8 +447,7 @@ def block_runs(folder, header, netlist, clock):
 
 
 def transistor_gain(folder, header, netlist, clock):
-    deck = write_deck("model_gain.sp", folder, header, netlist)
-    clock.run("transistor_gain", ngspice, deck, folder)
+    clock.run("transistor_gain", run_transient, "model_gain.sp", folder, header, netlist)
     time_points, vin, vout = table(folder, "model_gain.txt", ("time", "vin", "vout"))
     if time_points[-1] < GAIN_STOP - 1e-9:
         raise ModelError(f"the transistor run stops at {time_points[-1]:g} s, before {GAIN_STOP:g} s")
@@ -539,7 +505,7 @@ def main():
             figures += [("gain_transistor_db", transistors),
                         ("gain_error_db",      abs(gain - transistors))]
         figures.append(("cmrr_50hz_db", cmrr))
-    except (ModelError, ValueError, OSError) as error:
+    except (SpiceError, ValueError, OSError) as error:
         clock.write(folder / "model_times.txt")
         print(f"model: {error}", file=sys.stderr)
         return 1
