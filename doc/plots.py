@@ -143,25 +143,11 @@ def sample_folders(runs, bench, corner, count):
 
 
 def fold(time, values, period, t_start, t_stop):
-    """Mean over whole periods at each phase, on the simulator's own points.
-
-    The phase grid is the union of the phases of every time point in the
-    window, so that a spike that one period resolves is kept. Each period
-    is interpolated on that grid and the periods are averaged. Returns the
-    phase in s and the folded values.
-    """
+    """Phases in s and the mean over whole periods at each, measure.fold."""
     try:
-        time, values = measure._waveform(time, values)
-        period, t_start, count = measure._periods(time, period, t_start, t_stop)
+        return measure.fold(time, values, period, t_start, t_stop)
     except ValueError as error:
         raise PlotError(str(error)) from None
-    inside = (time >= t_start) & (time <= t_start + count * period)
-    # Phases are rounded to 1 ps, so that one time point seen from two
-    # periods does not enter the grid twice.
-    phase = np.unique(np.round(np.mod(time[inside] - t_start, period), 12))
-    starts = t_start + period * np.arange(count)
-    grid = starts[:, None] + phase[None, :]
-    return phase, np.interp(grid, time, values).mean(axis=0)
 
 
 def read_ac(folder):

@@ -15,7 +15,7 @@ import re
 import numpy as np
 
 WINDOW_SLACK  = 1e-6    # of a period, for window ends that meet the last sample
-FOLD_POINTS   = 200     # samples a period in folded_pp
+PHASE_DIGITS  = 12      # decimals of a phase in s, 1 ps, in fold
 DRIFT_PERIODS = 5       # last periods that must hold still in wake_time
 NOISE_POINTS  = 2001    # log grid of the folded-noise integral
 SHARE_CLOSURE = 0.01    # of output noise power, device sum against total
@@ -144,15 +144,31 @@ def period_series(t, v, period, t_start, t_stop):
     return [(float(s), float(m)) for s, m in zip(starts, means)]
 
 
-def folded_pp(t, v, period, t_start, t_stop, points=FOLD_POINTS):
-    """Peak-to-peak of v averaged over whole periods at the same phase."""
+def fold(t, v, period, t_start, t_stop):
+    """Mean of v over whole periods at each phase, on the simulator's own points.
+
+    The phase grid is the union of the phases of every time point in the
+    window, so that a spike which each period resolves keeps its peak,
+    whatever step the simulator takes between edges. Each period is
+    interpolated on that grid and the periods are averaged. Returns the
+    phases in s and the folded values.
+    """
     t, v = _waveform(t, v)
     period, t_start, count = _periods(t, period, t_start, t_stop)
-    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
-        raise ValueError(f"points must be an integer of at least 2, got {points!r}")
-    phase = np.arange(points) * (period / points)
-    grid = t_start + period * np.arange(count)[:, None] + phase[None, :]
-    folded = np.interp(grid, t, v).mean(axis=0)
+    inside = (t >= t_start) & (t <= t_start + count * period)
+    # Phases are rounded to 1 ps, so that one time point seen from two
+    # periods does not enter the grid twice.
+    phase = np.unique(np.round(np.concatenate(([0.0], np.mod(t[inside] - t_start, period))),
+                               PHASE_DIGITS))
+    folded = np.zeros_like(phase)
+    for start in t_start + period * np.arange(count):
+        folded += np.interp(start + phase, t, v)
+    return phase, folded / count
+
+
+def folded_pp(t, v, period, t_start, t_stop):
+    """Peak-to-peak of v folded over whole periods on its own time points."""
+    _, folded = fold(t, v, period, t_start, t_stop)
     return float(folded.max() - folded.min())
 
 

@@ -78,7 +78,82 @@ def test_folded_pp_averages_over_periods():
     assert measure.folded_pp(t, 0.3 * np.ones_like(t), PERIOD, 0.0, stop) == pytest.approx(0, abs=1e-12)
 
 
-@pytest.mark.parametrize("function", [measure.period_average, measure.period_series, measure.folded_pp])
+# Ripple of +-2.5 mV with a triangular spike of 5 mV after each edge, of the
+# edge's sign. The spike starts 0.1 us after the edge, peaks 0.1 us later and
+# ends 1 us after its start, so the folded peak-to-peak is 15 mV.
+SPIKE_LEVEL  = 2.5e-3
+SPIKE_HEIGHT = 5e-3
+SPIKE_TIMES  = (0.1e-6, 0.2e-6, 1.1e-6)
+SPIKE_PP     = 2 * (SPIKE_LEVEL + SPIKE_HEIGHT)
+
+
+def spiked_ripple(t, period=PERIOD):
+    phase = np.mod(t, period)
+    half = period / 2
+    start, peak, end = SPIKE_TIMES
+    corners = [0, start, peak, end]
+    spike = (np.interp(phase, corners, [0, 0, SPIKE_HEIGHT, 0], right=0)
+             - np.interp(phase - half, corners, [0, 0, SPIKE_HEIGHT, 0], left=0, right=0))
+    return square(t, period, SPIKE_LEVEL, -SPIKE_LEVEL, edge=10e-9) + spike
+
+
+def spiked_breakpoints(stop, period=PERIOD):
+    starts = np.arange(0, stop, period / 2)
+    return np.concatenate([starts + offset for offset in (0.0, 10e-9) + SPIKE_TIMES])
+
+
+def uniform_fold_pp(t, v, period, t_start, t_stop, points):
+    """The fold that the ripple row used to make, on a fixed phase grid."""
+    count = math.floor((t_stop - t_start) / period + 1e-6)
+    grid = t_start + period * np.arange(count)[:, None] + np.arange(points)[None, :] * (period / points)
+    folded = np.interp(grid, t, v).mean(axis=0)
+    return folded.max() - folded.min()
+
+
+def test_folded_pp_keeps_a_1us_spike():
+    stop = 1e-3
+    t = uneven_time(stop, 3000, spiked_breakpoints(stop))
+    v = spiked_ripple(t) + 0.2
+    assert measure.folded_pp(t, v, PERIOD, 0.0, stop) == pytest.approx(SPIKE_PP, rel=1e-9)
+    assert measure.folded_pp(t, -v, PERIOD, 0.0, stop) == pytest.approx(SPIKE_PP, rel=1e-9)
+    phase, folded = measure.fold(t, v, PERIOD, 0.0, stop)
+    assert phase[np.argmax(folded)] == pytest.approx(SPIKE_TIMES[1], abs=1e-12)
+    assert phase[np.argmin(folded)] == pytest.approx(PERIOD / 2 + SPIKE_TIMES[1], abs=1e-12)
+    # 200 points a period step over the peak, and the fold converges to the
+    # same figure as its grid doubles
+    assert uniform_fold_pp(t, v, PERIOD, 0.0, stop, 200) == pytest.approx(11.67e-3, abs=0.01e-3)
+    errors = [abs(uniform_fold_pp(t, v, PERIOD, 0.0, stop, 200 * 2 ** k) - SPIKE_PP) for k in range(9)]
+    assert errors[-1] < 1e-3 * SPIKE_PP
+    assert all(later <= earlier + 1e-12 for earlier, later in zip(errors[::2], errors[2::2]))
+
+
+def test_folded_pp_on_simulator_steps():
+    # Steps of 1 us between edges and of 10 ns for 2 us after each edge, each
+    # period's fine steps shifted by its own fraction of a step, none on the peak
+    rng = np.random.default_rng(2)
+    stop, fine = 1e-3, 10e-9
+    edges = np.arange(0, stop, PERIOD / 2)
+    points = [np.arange(0, stop, 1e-6)]
+    for edge in edges:
+        points.append(edge + rng.uniform(0.1, 0.9) * fine + np.arange(0, 2e-6, fine))
+    t = np.unique(np.concatenate(points + [edges, edges + 10e-9, [stop]]))
+    t = t[t <= stop]
+    v = spiked_ripple(t)
+    # a 10 ns step can cut at most 1 % off the peak of this spike
+    assert measure.folded_pp(t, v, PERIOD, 0.0, stop) == pytest.approx(SPIKE_PP, rel=0.01)
+    assert uniform_fold_pp(t, v, PERIOD, 0.0, stop, 200) < 0.8 * SPIKE_PP
+
+
+def test_fold_window():
+    # a ramp folded over two periods from 0.25 is its mean at each phase
+    t = np.linspace(0, 3.0, 13)
+    phase, folded = measure.fold(t, t, 1.0, 0.25, 2.5)
+    assert phase == pytest.approx([0.0, 0.25, 0.5, 0.75])
+    assert folded == pytest.approx(0.25 + 0.5 + phase)
+
+
+@pytest.mark.parametrize("function", [measure.period_average, measure.period_series, measure.folded_pp,
+                                      measure.fold])
 @pytest.mark.parametrize("t, v, window, message", [
     ([0, 1, 2, 3], [0, 1, 2, 3], (0.0, 0.9), "no whole period"),
     ([0, 1, 2, 3], [0, 1, 2, 3], (-1.0, 2.0), "outside the data"),

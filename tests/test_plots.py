@@ -55,8 +55,8 @@ def test_fold_keeps_the_spike():
     phase, folded = plots.fold(time, vout, 100e-6, 1.2e-3, 2.0e-3)
     assert folded.max() - folded.min() == pytest.approx(10e-3, rel=1e-6)
     assert phase[np.argmax(folded)] == pytest.approx(25.25e-6, abs=1e-9)
-    # a 0.5 us grid steps over the spike's peak and reads it at half height
-    assert measure.folded_pp(time, vout, 100e-6, 1.2e-3, 2.0e-3) == pytest.approx(7e-3, rel=1e-6)
+    # the ripple row folds on the same points and keeps the spike's peak
+    assert measure.folded_pp(time, vout, 100e-6, 1.2e-3, 2.0e-3) == pytest.approx(10e-3, rel=1e-6)
 
 
 def test_fold_of_second_sample():
