@@ -11,10 +11,15 @@ RVCM  VCMS VCM  1k
 CVCM  VCM  0    10p
 
 * electrode model, 51 kOhm in parallel with 47 nF on each input
-REP   SP   INP  51k
-CEP   SP   INP  47n
-REN   SN   INN  51k
-CEN   SN   INN  47n
+REP   SP   ELP  51k
+CEP   SP   ELP  47n
+REN   SN   ELN  51k
+CEN   SN   ELN  47n
+
+* Each input pin is fed through a 0 V source, so that i(VINP) and i(VINN)
+* read the whole current into the pin, the capacitor's share included.
+VINP  ELP  INP  0
+VINN  ELN  INN  0
 
 * chopper clock, 10 kHz, 10 ns edges through 1 kOhm
 VCLK  CLKS 0    PULSE(0 {vdd} 0 10n 10n 49.99u 100u)

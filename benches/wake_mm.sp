@@ -15,7 +15,7 @@ VSP  SP   0  PWL(0 {vcm+2.5m}  2.0m {vcm+2.5m}  2.001m {vcm-2.5m})
 VSN  SN   0  PWL(0 {vcm-2.5m}  2.0m {vcm-2.5m}  2.001m {vcm+2.5m})
 VPD  PDS  0  PWL(0 {vdd}  0.02m {vdd}  0.02001m 0  2.0m 0  2.00001m {vdd}  2.02m {vdd}  2.02001m 0)
 
-.save v(OUTP) v(OUTN) v(READY) v(PD) v(SP) v(SN) v(INP) v(INN)
+.save v(OUTP) v(OUTN) v(READY) v(PD) v(SP) v(SN) v(INP) v(INN) i(VINP) i(VINN)
 * KLU and 1 TOhm from each node to ground carried runs past clock edges
 * where Newton had stopped, failures item 8
 .option klu rshunt=1e12
@@ -29,7 +29,9 @@ let ready = v(READY)
 let pd    = v(PD)
 let vin   = v(SP) - v(SN)
 let vpin  = v(INP) - v(INN)
-let iin   = ((v(SP) - v(INP)) - (v(SN) - v(INN))) / 102k
+* The input current is the pins' own, through the 0 V sources of common.sp,
+* because the electrode capacitors still carry most of it when zin is read.
+let iin   = (i(VINP) - i(VINN)) / 2
 wrdata wake.txt vout ready pd vin vpin iin
 .endc
 .end
