@@ -111,3 +111,44 @@ def test_wake_without_pin_sources_fails(tmp_path):
     assert " = " not in result.stdout
     assert "wake.txt" in result.stderr
 
+
+# ----------------------------------------------------------------------------
+# supply: every pin
+# ----------------------------------------------------------------------------
+def pin_currents(pd_high):
+    """Mean currents of the stand-in's input pins in A, with PD high or low."""
+    return {"vdd": VDD / 1e9,
+            "vcm": VCM / (1e9 + 1e3),
+            "pd":  VDD / (1e9 + 1e3) if pd_high else 0.0,
+            "clk": VDD / 2 / (1e9 + 1e3),
+            "inp": VCM / (100e6 + 51e3),
+            "inn": VCM / (100e6 + 51e3)}
+
+
+def test_supply_sums_every_pin(tmp_path):
+    run = ngspice(bench_copy(tmp_path, "supply", "riegel_pins.spice"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = printed(run.stdout)
+    down, active = pin_currents(True), pin_currents(False)
+    # the deck's 1 TOhm from each node to ground adds about 0.1 %
+    assert values["i_pd_na"] == pytest.approx(sum(down.values()) * 1e9, rel=5e-3)
+    assert values["i_active_ua"] == pytest.approx(sum(active.values()) * 1e6, rel=5e-3)
+    for pin in ("vdd", "vcm", "pd", "clk", "inp", "inn"):
+        assert values[f"i_pd_{pin}_na"] == pytest.approx(down[pin] * 1e9, rel=5e-3)
+
+
+def test_supply_short_run_prints_no_figure(tmp_path):
+    deck = bench_copy(tmp_path, "supply", "riegel_pins.spice")
+    text = deck.read_text()
+    assert "tran 0.2u 2.2m 0 50n" in text
+    deck.write_text(text.replace("tran 0.2u 2.2m 0 50n", "tran 0.2u 2.1m 0 50n"))
+    values = printed(ngspice(deck).stdout)
+    assert "i_pd_na" not in values and "i_active_ua" not in values
+
+
+def test_supply_without_pin_sources_prints_no_figure(tmp_path):
+    deck = bench_copy(tmp_path, "supply", "riegel_pins.spice", common_without_pin_sources(tmp_path))
+    run = ngspice(deck)
+    values = printed(run.stdout)
+    assert "i_pd_na" not in values and "i_active_ua" not in values
+    assert "no such vector as 'i(vinp)'" in run.stdout + run.stderr
