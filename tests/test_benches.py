@@ -140,8 +140,8 @@ def test_supply_sums_every_pin(tmp_path):
 def test_supply_short_run_prints_no_figure(tmp_path):
     deck = bench_copy(tmp_path, "supply", "riegel_pins.spice")
     text = deck.read_text()
-    assert "tran 0.2u 2.2m 0 50n" in text
-    deck.write_text(text.replace("tran 0.2u 2.2m 0 50n", "tran 0.2u 2.1m 0 50n"))
+    assert "tran 0.2u 2.2m\n" in text
+    deck.write_text(text.replace("tran 0.2u 2.2m\n", "tran 0.2u 2.1m\n"))
     values = printed(ngspice(deck).stdout)
     assert "i_pd_na" not in values and "i_active_ua" not in values
 
