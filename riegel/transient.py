@@ -14,8 +14,12 @@ run, so the figures come from one run that reached its end with no error.
 The deck from benches/ gets signoff's header and cells in front. Its
 control block holds one `tran` line and writes its vectors with `wrdata`.
 The command prints the `name = number` lines that the finished run echoed,
-says on stderr which runs stopped and why, and writes each attempt to
-transient.txt. A run that no attempt finishes exits with status 1.
+says on stderr which runs stopped, where and with what step, and writes
+each attempt to transient.txt with the log line that stopped it. The
+ngspice line itself stays in that file and in the attempt's log, because
+signoff voids a run whose command output holds an ngspice error, and the
+figures come from a later run that has none. A run that no attempt
+finishes exits with status 1 and prints the ngspice line.
 """
 
 import re
@@ -150,15 +154,17 @@ def run_transient(template, folder, header, netlist, report=sys.stderr):
         reason = why_stopped(status, text, folder, files, stop)
         with open(summary, "a", encoding="ascii") as handle:
             handle.write(f"{number} {0 if limit is None else limit:g} {stop:g} "
-                         f"{'finished' if reason is None else 'stopped'} {cpu:.1f} {wall:.1f}\n")
+                         f"{'finished' if reason is None else 'stopped'} {cpu:.1f} {wall:.1f}"
+                         f"{'' if reason is None else '  # ' + reason}\n")
         step = "ngspice's own largest step" if limit is None else f"a {limit * 1e9:.0f} ns step limit"
         if reason is None:
             print(f"transient: {stem} finished with {step} in {cpu:.0f} s CPU (attempt {number})",
                   file=report)
             return text
-        print(f"transient: {stem} with {step} gave no figure (at {reached_time(text)} s: {reason}); "
-              f"{cpu:.0f} s CPU", file=report)
-    raise SpiceError(f"{stem}: no run of {len(STEP_LIMITS)} reached its end")
+        last = reason
+        print(f"transient: {stem} with {step} stopped short of {stop:g} s, at {reached_time(text)} s, "
+              f"after {cpu:.0f} s CPU; see {SUMMARY}", file=report)
+    raise SpiceError(f"{stem}: no run of {len(STEP_LIMITS)} reached its end, the last with: {last}")
 
 
 def figures(text):

@@ -130,7 +130,10 @@ def test_a_stopped_run_is_rerun_with_a_limit(bench, tmp_path, monkeypatch, capsy
     rows = (folder / transient.SUMMARY).read_text().splitlines()
     assert [row.split()[3] for row in rows[1:]] == ["stopped", "finished"]
     assert (folder / "rc_limit_50ns.sp").read_text().count("tran 1u 100u 0 5e-08") == 1
-    assert "gave no figure (at 4e-05 s" in capsys.readouterr().err
+    report = capsys.readouterr().err
+    assert "stopped short of 0.0001 s, at 4e-05 s" in report
+    assert "too small" not in report and "aborted" not in report
+    assert "# doAnalyses: TRAN:  Timestep too small" in rows[1]
 
 
 def test_a_real_run_finishes_first_time(bench):
@@ -148,7 +151,7 @@ def test_no_attempt_finishes(bench, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     monkeypatch.setattr(transient, "STEP_LIMITS", (None, 100e-9))
     folder, header, netlist = bench
-    with pytest.raises(SpiceError, match="no run of 2"):
+    with pytest.raises(SpiceError, match="no run of 2 reached its end, the last with: doAnalyses"):
         transient.run_transient("rc.sp", folder, header, netlist, sys.stderr)
 
 
