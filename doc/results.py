@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 """Generates the results tables of doc/datasheet.rst and README.md from a
 finished sign-off run's spec folder, between the marker lines 'results begin' and
-'results end' of each file.
+'results end' of each file, and the README's table of run times between
+'times begin' and 'times end'.
 
     python3 doc/results.py build/signoff/riegel/spec
 
@@ -13,6 +14,12 @@ the netlist that made it and its status. A row listed in signoff/pending is
 pending whatever its figures, and a row that some run left without a figure
 is not measured. A 3sigma row is judged on the mean plus three sample
 standard deviations.
+
+A run's time is the span of its folder's file times, from the deck or
+command line that signoff writes first to the last log. Each run is one
+ngspice thread, so on a machine with a core for each run it is close to
+the run's CPU time. Runs that reran a stopped transient are counted from
+riegel.transient's transient.txt.
 """
 
 import argparse
@@ -29,6 +36,7 @@ TARGETS = {
     ROOT / "doc" / "datasheet.rst": ("rst", ".. results begin", ".. results end"),
     ROOT / "README.md":             ("md",  "<!-- results begin -->", "<!-- results end -->"),
 }
+TIMES   = (ROOT / "README.md", "<!-- times begin -->", "<!-- times end -->")
 LOGS    = ("run.log", "post.log", "command.log")
 SOURCES = {
     "model": "model",
@@ -192,6 +200,36 @@ def render(lines, form):
     return out
 
 
+def run_times(spec_folder):
+    """{bench: (runs, seconds, reruns)} from the run folders' file times."""
+    folder = Path(spec_folder)
+    times = {}
+    for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            stamps = [entry.stat().st_mtime for entry in run.rglob("*") if entry.is_file()]
+            if not stamps:
+                raise ResultsError(f"{run}: empty run folder")
+            summary = run / "transient.txt"
+            reruns = 0
+            if summary.is_file():
+                reruns = max(0, len(summary.read_text(encoding="ascii").strip().splitlines()) - 2)
+            runs, seconds, total = times.get(bench.name, (0, 0.0, 0))
+            times[bench.name] = (runs + 1, seconds + max(stamps) - min(stamps), total + reruns)
+    if not times:
+        raise ResultsError(f"{folder}: no bench folder")
+    return times
+
+
+def render_times(times):
+    out = ["| Bench | Runs | Reruns | Run time (min) |", "|---|---|---|---|"]
+    for bench, (runs, seconds, reruns) in times.items():
+        out.append(f"| {bench} | {runs} | {reruns} | {seconds / 60:.1f} |")
+    total = sum(seconds for _, seconds, _ in times.values())
+    out.append(f"| all | {sum(runs for runs, _, _ in times.values())} | "
+               f"{sum(reruns for _, _, reruns in times.values())} | {total / 60:.1f} |")
+    return out
+
+
 def replace_between(text, begin, end, body):
     lines = text.split("\n")
     try:
@@ -214,6 +252,10 @@ def main(argv=None):
         for path, (form, begin, end) in TARGETS.items():
             text = path.read_text(encoding="utf-8")
             path.write_text(replace_between(text, begin, end, render(lines, form)), encoding="utf-8")
+        path, begin, end = TIMES
+        text = path.read_text(encoding="utf-8")
+        path.write_text(replace_between(text, begin, end, render_times(run_times(args.spec))),
+                        encoding="utf-8")
     except (ResultsError, OSError, KeyError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # test_results.py : results tables of the datasheet
 # ----------------------------------------------------------------------------
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -66,3 +67,40 @@ def test_markers_required():
     text = "a\n.. results begin\nold\n.. results end\nb"
     assert results.replace_between(text, ".. results begin", ".. results end", ["new"]) == \
         "a\n.. results begin\n\nnew\n\n.. results end\nb"
+
+
+def run_folder(root, bench, run, start, stop, attempts=None):
+    folder = root / bench / run
+    folder.mkdir(parents=True)
+    first, last = folder / "run.log.cmd", folder / "run.log"
+    first.write_text("")
+    last.write_text("")
+    if attempts is not None:
+        summary = folder / "transient.txt"
+        summary.write_text("attempt step_limit_s stop_s result cpu_s wall_s\n" + "1 0 0.002 stopped 1 1\n" * attempts)
+        os_stamp(summary, start)
+    os_stamp(first, start)
+    os_stamp(last, stop)
+
+
+def os_stamp(path, stamp):
+    os.utime(path, (stamp, stamp))
+
+
+def test_run_times_span_each_folder(tmp_path):
+    run_folder(tmp_path, "chop", "tt_sample_1", 1000.0, 1300.0, attempts=2)
+    run_folder(tmp_path, "chop", "tt_sample_2", 1000.0, 1120.0, attempts=1)
+    run_folder(tmp_path, "stab", "tt", 50.0, 110.0)
+    times = results.run_times(tmp_path)
+    assert times == {"chop": (2, 420.0, 1), "stab": (1, 60.0, 0)}
+    table = results.render_times(times)
+    assert table[2] == "| chop | 2 | 1 | 7.0 |"
+    assert table[-1] == "| all | 3 | 1 | 8.0 |"
+
+
+def test_run_times_need_runs(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.run_times(tmp_path)
+    (tmp_path / "chop" / "tt").mkdir(parents=True)
+    with pytest.raises(results.ResultsError):
+        results.run_times(tmp_path)
