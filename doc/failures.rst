@@ -743,3 +743,35 @@ With ``cell = "seq"``, signoff refused every figure of the flow bench,
 because the command never reads ``$SIGNOFF_NETLIST``. The flow reads the
 RTL and the kit's Liberty, not a transistor netlist, so the bench has no
 ``cell`` key. Closed.
+
+52. Transient runs that stop, rerun with a step limit
+-----------------------------------------------------
+Three transient runs of each sign-off stopped at ss_cold even with the 50 ns
+limit (item 8), so offset, ripple, wakeup, zin, gain_range and glitch_range
+gave no figure there, and the limit on every run cost CPU time (item 48).
+A second ``tran`` in the same deck is voided by signoff, whose check takes
+any ngspice error in a deck's log as a failed run. The transient benches
+(gain, supply, chop, wake, wake_mm, start, and the model bench's transistor
+run) are therefore command benches of ``riegel/transient.py``. It runs the
+deck with ngspice's own largest step (the print step, 0.2 us), and a run
+that stops short of its end, or logs an error, is run again from the start
+with a 50 ns and then a 25 ns limit, each a fresh ngspice run. stderr says
+which attempt stopped, where and with what step, and ``transient.txt`` in
+the run folder keeps each attempt with the ngspice line that stopped it.
+The figures come from the one run that reached its end with no error.
+``tests/test_transient.py`` tests the ladder on a stand-in ngspice that
+stops every run without a limit.
+
+In a ``signoff sim`` of the chop bench at tt, samples 1, 2, 5 and 6
+finished without a limit in 204 to 216 s of CPU, and samples 3 and 4
+stopped at the 0.7 ms edge after 73 and 76 s and finished with the 50 ns
+limit in 300 s (six runs sharing the machine with three others). Against
+the previous sign-off run with the limit, the offsets moved by 0.003 to
+0.006 uV (0.05 to 0.09 % for samples 1, 2 and 5, and 0.4 % of the 1.23 uV
+of sample 6) and the ripple, folded on the simulator's points, by 0.01 to
+0.1 %. In scratch copies of the previous sign-off run's ss_cold folders
+with a 25 ns limit, chop samples 2 and 3, which stop with 50 ns, ran
+through to 2 ms (offset 8.99 and 8.31 uV, ripple 15.7 and 17.8 mVpp, 514 and
+505 s of CPU). The stop at 0.7 ms is not mended (item 8), so a third of the
+runs at tt pay for a second run, and the saving is smaller than the 1.9
+times of item 48.
