@@ -1,6 +1,6 @@
-riegel chop bench: offset and ripple at zero input
+riegel chop bench: offset, ripple and GP shift at zero input
 * ----------------------------------------------------------------------------
-* chop.sp : residual offset and output ripple, zero input
+* chop.sp : residual offset, output ripple and GP shift, zero input
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/riegel.spice
 .include $ROOT/benches/common.sp
@@ -11,7 +11,9 @@ VSP  SP   0  {vcm}
 VSN  SN   0  {vcm}
 VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
 
-.save v(OUTP) v(OUTN)
+* GP, GN and VCMI for gp_shift, a DC figure that only the chopped run gives
+* (failures item 45)
+.save v(OUTP) v(OUTN) v(xdut.xanalog.gp) v(xdut.xanalog.gn) v(xdut.xanalog.vcmi)
 * KLU and 1 TOhm from each node to ground carried runs past clock edges
 * where Newton had stopped, failures item 8
 .option klu rshunt=1e12
@@ -21,6 +23,9 @@ set wr_vecnames
 * 50 ns step limit, failures item 8
 tran 0.2u 2m 0 50n
 let vout = v(OUTP) - v(OUTN)
-wrdata chop.txt vout
+let gp   = v(xdut.xanalog.gp)
+let gn   = v(xdut.xanalog.gn)
+let vcmi = v(xdut.xanalog.vcmi)
+wrdata chop.txt vout gp gn vcmi
 .endc
 .end

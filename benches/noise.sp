@@ -47,9 +47,6 @@ set filetype=ascii
 
 * phase 1, CLK held high
 op
-let shift_p = abs(v(xdut.gp) - v(xdut.vcmi))
-let shift_n = abs(v(xdut.gn) - v(xdut.vcmi))
-set phase1_op = $curplot
 noise v(OUTP,OUTN) VDIFF dec 20 0.1 200k
 setplot noise1
 let inoise = inoise_spectrum
@@ -60,9 +57,6 @@ write noise_groups_phase1.raw
 * phase 2, CLK held low
 alter VCLK dc = 0
 op
-let shift_p = abs(v(xdut.gp) - v(xdut.vcmi))
-let shift_n = abs(v(xdut.gn) - v(xdut.vcmi))
-set phase2_op = $curplot
 noise v(OUTP,OUTN) VDIFF dec 20 0.1 200k
 setplot noise4
 let inoise = inoise_spectrum
@@ -70,23 +64,5 @@ wrdata noise_phase2.txt inoise
 noise v(OUTP,OUTN) VDIFF lin 1 10k 10k 1
 write noise_groups_phase2.raw
 
-* worst shift of both inputs in both phases; the 10 kHz .noise takes a plot
-* number, so the operating-point plots are found by the names kept above
-let shift_p1 = {$phase1_op}.shift_p
-let shift_n1 = {$phase1_op}.shift_n
-let shift_p2 = {$phase2_op}.shift_p
-let shift_n2 = {$phase2_op}.shift_n
-let worst = shift_p1
-if shift_n1 > worst
-  let worst = shift_n1
-end
-if shift_p2 > worst
-  let worst = shift_p2
-end
-if shift_n2 > worst
-  let worst = shift_n2
-end
-let gp_shift_mv = worst * 1000
-echo "gp_shift_mv = $&gp_shift_mv"
 .endc
 .end

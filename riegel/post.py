@@ -26,6 +26,7 @@ BAND      = (0.5, 250.0)
 LOOPS     = ("dm", "cm", "rrl")
 RUN_LOG   = "run.log"
 FALLBACK  = "Transient op started"
+DRIFT     = 0.1       # of gp_shift, drift across the window that is noted
 
 # Device groups of the noise table, searched in order on the device path.
 # The OTA's devices join their group by their nets (ota_groups), because
@@ -144,13 +145,34 @@ def gain(args):
             ("vout_low_mv",  out_low * 1e3)]
 
 
+CHOP_VECTORS = ("time", "vout", "gp", "gn", "vcmi")
+
+
 def chop(args):
-    time, vout = table("chop.txt", ("time", "vout"))
-    vout   = real("vout", vout)
-    mean   = measure.period_average(time, vout, args.period, *args.window)
-    ripple = measure.folded_pp(time, vout, args.period, *args.window)
+    """Offset and ripple of the output, and the larger shift of the period-averaged
+    GP, GN from the period-averaged VCMI, all in the same window. The shift's
+    drift is the larger change of either shift from the window's first whole
+    period to its last, printed beside it with a note when it is large."""
+    data = dict(zip(CHOP_VECTORS, table("chop.txt", CHOP_VECTORS)))
+    for vector in CHOP_VECTORS:
+        real(vector, data[vector])
+    time   = data["time"]
+    mean   = measure.period_average(time, data["vout"], args.period, *args.window)
+    ripple = measure.folded_pp(time, data["vout"], args.period, *args.window)
+    shifts, drifts = [], []
+    for vector in ("gp", "gn"):
+        offset = data[vector] - data["vcmi"]
+        series = measure.period_series(time, offset, args.period, *args.window)
+        shifts.append(abs(measure.period_average(time, offset, args.period, *args.window)))
+        drifts.append(abs(series[-1][1] - series[0][1]))
+    shift, drift = max(shifts), max(drifts)
+    if drift > DRIFT * shift:
+        print(f"post chop: GP, GN shift from VCMI still moves {drift * 1e3:.3g} mV across the window, "
+              f"against {shift * 1e3:.3g} mV averaged", file=sys.stderr)
     return [("offset_uv",   abs(mean) / args.gain * 1e6),
-            ("ripple_mvpp", ripple * 1e3)]
+            ("ripple_mvpp", ripple * 1e3),
+            ("gp_shift_mv", shift * 1e3),
+            ("gp_drift_mv", drift * 1e3)]
 
 
 WAKE_VECTORS = ("time", "vout", "ready", "pd", "vin", "vpin", "iin")
@@ -404,7 +426,7 @@ def parser():
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.set_defaults(run=gain)
 
-    command = benches.add_parser("chop", help="chop.txt: time, vout")
+    command = benches.add_parser("chop", help="chop.txt: time, vout, gp, gn, vcmi")
     command.add_argument("--window", type=window, required=True, help="T0:T1, s")
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.add_argument("--gain", type=positive, default=40.0, help="linear gain")

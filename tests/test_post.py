@@ -107,17 +107,69 @@ def test_gain_inverted_output_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # chop
 # ----------------------------------------------------------------------------
+def chop_vectors(offset=2e-3, shift_p=12e-3, shift_n=-15e-3):
+    """Zero-input run: VCMI drifts slowly, GP and GN sit at fixed shifts from it
+    with a chopper ripple, and GP starts 200 mV off before the window."""
+    t = time_grid(2e-3)
+    vcmi = 0.62 + 4e-3 * t / 2e-3
+    start = np.interp(t, [0, 0.4e-3, 0.45e-3, 2e-3], [0.2, 0.2, 0, 0])
+    return {"time": t,
+            "vout": offset + square(t, PERIOD, 5e-3, -5e-3),
+            "gp":   vcmi + shift_p + start + square(t, PERIOD, 20e-3, -20e-3),
+            "gn":   vcmi + shift_n + square(t, PERIOD, -20e-3, 20e-3),
+            "vcmi": vcmi}
+
+
 @pytest.mark.parametrize("offset, options, expected", [
     (2e-3,  (),              50.0),
     (-2e-3, (),              50.0),
     (2e-3,  ("--gain", "20"), 100.0),
 ])
 def test_chop(tmp_path, offset, options, expected):
-    t = time_grid(2e-3)
-    write_table(tmp_path / "chop.txt", {"time": t, "vout": offset + square(t, PERIOD, 5e-3, -5e-3)})
+    write_table(tmp_path / "chop.txt", chop_vectors(offset))
     values = figures(run_post(tmp_path, "chop", "--window", "0.5e-3:2.0e-3", *options))
     assert values["offset_uv"] == pytest.approx(expected, abs=1e-3)
     assert values["ripple_mvpp"] == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift_p, shift_n, expected", [
+    (12e-3,  -15e-3, 15.0),
+    (-18e-3,  5e-3,  18.0),
+    (3e-3,    2e-3,  3.0),
+])
+def test_chop_gp_shift(tmp_path, shift_p, shift_n, expected):
+    # the ripple averages out over whole periods, and GP's start lies before the window
+    write_table(tmp_path / "chop.txt", chop_vectors(shift_p=shift_p, shift_n=shift_n))
+    result = run_post(tmp_path, "chop", "--window", "0.5e-3:2.0e-3")
+    values = figures(result)
+    assert values["gp_shift_mv"] == pytest.approx(expected, abs=1e-6)
+    assert values["gp_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert "still moves" not in result.stderr
+
+
+def test_chop_gp_drift(tmp_path):
+    # GN's shift ramps from -2 to -8 mV over the window, 0.4 mV a period:
+    # the first and last periods' means lie 14 periods apart
+    vectors = chop_vectors(shift_p=1e-3, shift_n=0.0)
+    t = vectors["time"]
+    vectors["gn"] = vectors["gn"] - 2e-3 - 4e-3 * np.clip(t - 0.5e-3, 0, None) / 1e-3
+    write_table(tmp_path / "chop.txt", vectors)
+    result = run_post(tmp_path, "chop", "--window", "0.5e-3:2.0e-3")
+    values = figures(result)
+    assert values["gp_shift_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert values["gp_drift_mv"] == pytest.approx(5.6, abs=1e-6)
+    assert "still moves 5.6 mV across the window, against 5 mV averaged" in result.stderr
+
+
+def test_chop_gp_shift_faults(tmp_path):
+    vectors = chop_vectors()
+    del vectors["vcmi"]
+    write_table(tmp_path / "chop.txt", vectors)
+    assert_fails(run_post(tmp_path, "chop", "--window", "0.5e-3:2.0e-3"), "no vector vcmi")
+    vectors = chop_vectors()
+    vectors["gn"] = vectors["gn"] + 0j
+    write_table(tmp_path / "chop.txt", vectors)
+    assert_fails(run_post(tmp_path, "chop", "--window", "0.5e-3:2.0e-3"), "vector gn is complex")
 
 
 # ----------------------------------------------------------------------------
