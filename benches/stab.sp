@@ -9,6 +9,18 @@ riegel stab bench: held-phase loop gains by Tian probes
 * opposite senses on the two sides for a differential loop and in the same
 * sense for the common-mode loop. The OTA's own gain is taken with the RRL
 * output opened by RBRKP and RBRKN.
+*
+* Held, the RRL's sense high-pass (Cs into its pseudo-resistors) cancels the
+* integrator below its corner, so the held loop gain is flat below unity.
+* Chopped, the sense sees the ripple at 10 kHz, above the corner. The RRL
+* file therefore also holds the sense transfer
+* hs = (v(xrrl.sense_p) - v(xrrl.sense_n)) / (v(OUTP) - v(OUTN)) of the
+* voltage-injection run, and riegel.post takes the margin of
+* T(f) = t(f) |hs(10 kHz)| / hs(f), the held loop with the sense taken at
+* the chopping frequency. The pseudo-resistors put the corner near 1 kHz
+* with the sense nodes at REFERENCE. The held operating point leaves them
+* about 150 mV higher at tt, where the pseudo-resistors conduct more and the
+* corner lies near 10 kHz, and the method cancels that corner all the same.
 
 VDD    VDD   0     {vdd}
 VCMS   VCMS  0     {vcm}
@@ -113,6 +125,7 @@ alter VRN ac = -1
 ac dec 20 1 100meg
 let vx = (v(RXP) - v(RXN)) / 2
 let ix = (i(VRP) - i(VRN)) / 2
+let hs = (v(xrrl.sense_p) - v(xrrl.sense_n)) / (v(OUTP) - v(OUTN))
 alter VRP ac = 0
 alter VRN ac = 0
 alter IRP ac = 1
@@ -123,7 +136,8 @@ let ix = (i(VRP) - i(VRN)) / 2
 alter IRP ac = 0
 alter IRN ac = 0
 let t = -1 / (1 - 1 / (2 * (ac5.ix * ac6.vx - ac5.vx * ac6.ix) + ac5.vx + ac6.ix))
-wrdata stab_rrl_phase1.txt t
+let hs = ac5.hs
+wrdata stab_rrl_phase1.txt t hs
 
 * OTA gain with the RRL output opened
 alter RBRKP = 1e15
@@ -182,6 +196,7 @@ alter VRN ac = -1
 ac dec 20 1 100meg
 let vx = (v(RXP) - v(RXN)) / 2
 let ix = (i(VRP) - i(VRN)) / 2
+let hs = (v(xrrl.sense_p) - v(xrrl.sense_n)) / (v(OUTP) - v(OUTN))
 alter VRP ac = 0
 alter VRN ac = 0
 alter IRP ac = 1
@@ -192,7 +207,8 @@ let ix = (i(VRP) - i(VRN)) / 2
 alter IRP ac = 0
 alter IRN ac = 0
 let t = -1 / (1 - 1 / (2 * (ac12.ix * ac13.vx - ac12.vx * ac13.ix) + ac12.vx + ac13.ix))
-wrdata stab_rrl_phase2.txt t
+let hs = ac12.hs
+wrdata stab_rrl_phase2.txt t hs
 
 * OTA gain with the RRL output opened
 alter RBRKP = 1e15

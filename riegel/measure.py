@@ -459,6 +459,24 @@ def phase_margin(freq, gain_complex):
     return float(min(margins))
 
 
+def sense_at(freq, gain_complex, sense_complex, f_sense):
+    """Loop gain with its sense transfer taken at f_sense instead of at f.
+
+    Returns gain(f) |sense(f_sense)| / sense(f). A chopped loop demodulates
+    what it senses at the chopping frequency, so that transfer enters its
+    baseband loop as a gain without phase. The magnitude at f_sense is
+    log-log interpolated on the grid, which must hold f_sense.
+    """
+    freq, gain = _loop(freq, gain_complex)
+    freq, sense = _sweep(freq, sense_complex, "sense_complex", complex)
+    f_sense = _scalar("f_sense", f_sense, positive=True)
+    magnitude = np.abs(sense)
+    if np.any(magnitude == 0):
+        raise ValueError("sense transfer is zero at some frequency")
+    at_sense = float(_log_interp(freq, magnitude, f_sense))
+    return gain * at_sense / sense
+
+
 def worst(values, sense):
     """Smallest ('min') or largest ('max') of the values."""
     if sense not in ("min", "max"):

@@ -105,14 +105,15 @@ def table(name, vectors):
     return [data[vector] for vector in vectors]
 
 
-def complex_phases(stem, vector, phases):
-    """Frequency and complex vector of each phase's file STEM_PHASE.txt."""
+def complex_phases(stem, vectors, phases):
+    """Frequency and complex vectors of each phase's file STEM_PHASE.txt."""
     for phase in phases:
         name = f"{stem}_{phase}.txt"
-        freq, values = table(name, ("frequency", vector))
-        if values.dtype.kind != "c":
-            raise PostError(f"{name}: vector {vector} is real, the ac result is complex")
-        yield freq, values
+        freq, *values = table(name, ("frequency", *vectors))
+        for vector, value in zip(vectors, values):
+            if value.dtype.kind != "c":
+                raise PostError(f"{name}: vector {vector} is real, the ac result is complex")
+        yield freq, *values
 
 
 def fallbacks(name=RUN_LOG):
@@ -278,6 +279,16 @@ def start(args):
     return [("t_start_us", worst * 1e6)]
 
 
+def loop_gains(loop, args):
+    """Loop gain of each phase; the RRL's with its sense transfer at --f-chop."""
+    if loop != "rrl":
+        for freq, loop_gain in complex_phases(f"stab_{loop}", ("t",), args.phases):
+            yield freq, loop_gain
+        return
+    for freq, loop_gain, sense in complex_phases("stab_rrl", ("t", "hs"), args.phases):
+        yield freq, measure.sense_at(freq, loop_gain, sense, args.f_chop)
+
+
 def stab(args):
     """Margins of each loop; a loop that gives none is reported and left out."""
     loops = [loop.strip() for loop in args.loops.split(",") if loop.strip()]
@@ -287,13 +298,12 @@ def stab(args):
     figures, misses = [], []
     for loop in (loop for loop in LOOPS if loop in loops):
         try:
-            margins = [measure.phase_margin(freq, loop_gain)
-                       for freq, loop_gain in complex_phases(f"stab_{loop}", "t", args.phases)]
+            margins = [measure.phase_margin(freq, loop_gain) for freq, loop_gain in loop_gains(loop, args)]
             figures.append((f"pm_{loop}_deg", measure.worst(margins, "min")))
         except (PostError, ValueError) as error:
             misses.append(f"{loop}: {error}")
     if args.a0:
-        gains = [measure.dc_gain_db(freq, gain) for freq, gain in complex_phases("stab_a0", "a", args.phases)]
+        gains = [measure.dc_gain_db(freq, gain) for freq, gain in complex_phases("stab_a0", ("a",), args.phases)]
         figures.append(("a0_db", measure.worst(gains, "min")))
     if not figures:
         raise PostError("; ".join(misses))
@@ -448,10 +458,12 @@ def parser():
                          help="the second wake-up runs from the first PD fall after this time, s")
     command.set_defaults(run=wake_pair)
 
-    command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t")
+    command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t (rrl also hs)")
     command.add_argument("--loops", default=",".join(LOOPS), help="comma list of dm, cm, rrl")
     command.add_argument("--phases", type=lambda text: text.split(","), default=["phase1", "phase2"],
                          help="comma list of file suffixes, worst taken")
+    command.add_argument("--f-chop", type=positive, default=10e3,
+                         help="chopper frequency, Hz, at which the RRL's sense transfer hs is taken")
     command.add_argument("--a0", action="store_true",
                          help="also stab_a0_PHASE.txt: frequency, complex a (OTA gain)")
     command.set_defaults(run=stab)

@@ -416,6 +416,54 @@ def test_phase_margin_garbled():
         measure.dc_gain_db([1.0, 2.0], [0j, 1 + 0j])
 
 
+def sense_high_pass(f, corner):
+    s = 1j * f / corner
+    return s / (1 + s)
+
+
+def test_sense_at_cancels_sense_corner():
+    # integrator pole at 1 Hz, second pole at the 500 Hz crossover, sense corner at 850 Hz
+    pole1, crossover, corner = 1.0, 500.0, 850.0
+    gain = math.sqrt(2) * math.sqrt(1 + (crossover / pole1) ** 2)
+    wanted = two_pole(LOOP_FREQ, gain, pole1, crossover)
+    sense = sense_high_pass(LOOP_FREQ, corner)
+    at_chop = abs(sense_high_pass(1e4, corner))
+    held = wanted * sense / at_chop
+    with pytest.raises(ValueError, match="never falls"):
+        measure.phase_margin(LOOP_FREQ, held)
+    loop = measure.sense_at(LOOP_FREQ, held, sense, 1e4)
+    assert np.allclose(loop, wanted, rtol=1e-6)
+    expected = 135 - math.degrees(math.atan(crossover / pole1))
+    assert measure.phase_margin(LOOP_FREQ, loop) == pytest.approx(expected, abs=0.1)
+
+
+def test_sense_at_between_grid_points():
+    # 3 kHz lies between points of the grid; a flat sense of 0.5 leaves the loop as it is
+    sense = sense_high_pass(LOOP_FREQ, 850.0)
+    loop = measure.sense_at(LOOP_FREQ, np.ones(LOOP_FREQ.size), sense, 3e3)
+    assert loop[0] == pytest.approx(abs(sense_high_pass(3e3, 850.0)) / sense[0], rel=1e-4)
+    flat = measure.sense_at(LOOP_FREQ, 2 + 1j * LOOP_FREQ, 0.5 * np.ones(LOOP_FREQ.size), 1e4)
+    assert np.allclose(flat, 2 + 1j * LOOP_FREQ)
+
+
+def test_sense_at_garbled():
+    sense = sense_high_pass(LOOP_FREQ, 850.0)
+    loop = two_pole(LOOP_FREQ, 1e3, 1.0, 500.0)
+    with pytest.raises(ValueError, match="outside the density grid"):
+        measure.sense_at(LOOP_FREQ, loop, sense, 2e8)
+    with pytest.raises(ValueError, match="has"):
+        measure.sense_at(LOOP_FREQ, loop, sense[1:], 1e4)
+    with pytest.raises(ValueError, match="sense transfer is zero"):
+        measure.sense_at(LOOP_FREQ, loop, np.where(LOOP_FREQ < 2, 0, sense), 1e4)
+    with pytest.raises(ValueError, match="f_sense must be positive"):
+        measure.sense_at(LOOP_FREQ, loop, sense, -1e4)
+    with pytest.raises(ValueError, match="sense_complex is missing"):
+        measure.sense_at(LOOP_FREQ, loop, None, 1e4)
+    # a swapped sense pair turns the loop's sign, which the margin refuses
+    with pytest.raises(ValueError, match="positive real"):
+        measure.phase_margin(LOOP_FREQ, measure.sense_at(LOOP_FREQ, loop * sense, -sense, 1e4))
+
+
 # ----------------------------------------------------------------------------
 # Worst of several
 # ----------------------------------------------------------------------------

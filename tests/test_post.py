@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from riegel import measure
 from tests.rawfile import macro_summary, write_summary
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -368,16 +369,29 @@ def two_pole_loop(pole1, crossover):
     return loop, 135 - math.degrees(math.atan(crossover / pole1))
 
 
+def high_pass(corner):
+    s = 1j * STAB_FREQ / corner
+    return s / (1 + s)
+
+
 def stab_files(folder):
-    # phase 1 has the lower margin on dm, phase 2 on cm, so the worst is taken in both orders
+    # phase 1 has the lower margin on dm and rrl, phase 2 on cm, so the worst is taken in both orders
     margins = {}
-    poles = {"dm": ((10.0, 1e5), (1e4, 1e5)), "cm": ((1e5, 1e6), (1e3, 1e6)), "rrl": ((1.0, 1e3), (1.0, 1e3))}
+    poles = {"dm": ((10.0, 1e5), (1e4, 1e5)), "cm": ((1e5, 1e6), (1e3, 1e6)), "rrl": ((1.0, 500.0), (10.0, 300.0))}
+    # The rrl files hold the held loop: the known loop times a sense high-pass
+    # over its magnitude at 10 kHz, whose corner the post script must cancel.
+    sense_corners = (850.0, 2e3)
     for name, phases in poles.items():
         found = []
         for phase, (pole1, crossover) in enumerate(phases, start=1):
             loop, margin = two_pole_loop(pole1, crossover)
             found.append(margin)
-            write_table(folder / f"stab_{name}_phase{phase}.txt", {"frequency": STAB_FREQ, "t": loop})
+            vectors = {"frequency": STAB_FREQ, "t": loop}
+            if name == "rrl":
+                sense = high_pass(sense_corners[phase - 1])
+                at_chop = abs(sense[np.argmin(abs(STAB_FREQ - 1e4))])
+                vectors = {"frequency": STAB_FREQ, "t": loop * sense / at_chop, "hs": sense}
+            write_table(folder / f"stab_{name}_phase{phase}.txt", vectors)
         margins[name] = min(found)
     for phase, gain in ((1, 2e4), (2, 1e4)):
         write_table(folder / f"stab_a0_phase{phase}.txt",
@@ -406,12 +420,40 @@ def test_stab_subset(tmp_path):
     assert_fails(run_post(tmp_path, "stab", "--loops", "cm,dc"), "--loops")
 
 
+def test_stab_rrl_sense_at_chop(tmp_path):
+    # the held rrl loops alone never reach unity, and the worst margin is phase 1's
+    margins = stab_files(tmp_path)
+    assert margins["rrl"] == pytest.approx(135 - math.degrees(math.atan(500.0)), abs=1e-9)
+    for phase in (1, 2):
+        held = measure.read_table(tmp_path / f"stab_rrl_phase{phase}.txt")["t"]
+        assert abs(held).max() < 0.9
+    values = figures(run_post(tmp_path, "stab", "--loops", "rrl"))
+    assert values["pm_rrl_deg"] == pytest.approx(margins["rrl"], abs=0.1)
+
+
+def test_stab_rrl_sense_faults(tmp_path):
+    stab_files(tmp_path)
+    path = tmp_path / "stab_rrl_phase2.txt"
+    sense = high_pass(2e3)
+    write_table(path, {"frequency": STAB_FREQ, "t": two_pole_loop(10.0, 300.0)[0] * sense, "hs": -sense})
+    assert_fails(run_post(tmp_path, "stab", "--loops", "rrl"), "not positive real")
+    write_table(path, {"frequency": STAB_FREQ, "t": two_pole_loop(10.0, 300.0)[0]})
+    result = run_post(tmp_path, "stab")
+    assert set(figures(result)) == {"pm_dm_deg", "pm_cm_deg"}
+    assert "stab_rrl_phase2.txt: no vector hs" in result.stderr
+    write_table(path, {"frequency": STAB_FREQ, "t": two_pole_loop(10.0, 300.0)[0], "hs": sense.real})
+    assert_fails(run_post(tmp_path, "stab", "--loops", "rrl"), "vector hs is real")
+    stab_files(tmp_path)
+    assert_fails(run_post(tmp_path, "stab", "--loops", "rrl", "--f-chop", "2e8"), "outside the density grid")
+
+
 def test_stab_loop_without_crossing(tmp_path):
     # the rrl loop never reaches unity: its margin is left out and said, the others stand
     margins = stab_files(tmp_path)
     for phase in (1, 2):
         write_table(tmp_path / f"stab_rrl_phase{phase}.txt",
-                    {"frequency": STAB_FREQ, "t": 0.5 / (1 + 1j * STAB_FREQ / 10.0)})
+                    {"frequency": STAB_FREQ, "t": 0.5 / (1 + 1j * STAB_FREQ / 10.0),
+                     "hs": 0.9 * np.ones_like(STAB_FREQ, dtype=complex)})
     result = run_post(tmp_path, "stab")
     values = figures(result)
     assert set(values) == {"pm_dm_deg", "pm_cm_deg"}
