@@ -11,16 +11,18 @@ riegel stab bench: held-phase loop gains by Tian probes
 * output opened by RBRKP and RBRKN.
 *
 * Held, the RRL's sense high-pass (Cs into its pseudo-resistors) cancels the
-* integrator below its corner, so the held loop gain is flat below unity.
-* Chopped, the sense sees the ripple at 10 kHz, above the corner. The RRL
-* file therefore also holds the sense transfer
+* integrator below its corner, and where the corner lies above the loop's
+* crossover the held loop gain stays below unity. Chopped, the sense sees
+* the ripple at 10 kHz. The RRL file therefore also holds the sense transfer
 * hs = (v(xrrl.sense_p) - v(xrrl.sense_n)) / (v(OUTP) - v(OUTN)) of the
 * voltage-injection run, and riegel.post takes the margin of
 * T(f) = t(f) |hs(10 kHz)| / hs(f), the held loop with the sense taken at
-* the chopping frequency. The pseudo-resistors put the corner near 1 kHz
-* with the sense nodes at REFERENCE. The held operating point leaves them
-* about 150 mV higher at tt, where the pseudo-resistors conduct more and the
-* corner lies near 10 kHz, and the method cancels that corner all the same.
+* the chopping frequency, with the phase of t unwrapped from 1 Hz and that
+* of hs from 10 kHz (measure.sense_margin). ip/rrl.spice sizes the
+* pseudo-resistors for a corner near 1 kHz. In the held operating point the
+* corner moves with the sense nodes' bias (near 10 kHz at tt, with the sense
+* nodes about 150 mV above REFERENCE), and the method cancels it wherever it
+* lies.
 
 VDD    VDD   0     {vdd}
 VCMS   VCMS  0     {vcm}

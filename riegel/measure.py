@@ -432,21 +432,15 @@ def dc_gain_db(freq, gain_complex):
     return 20 * math.log10(abs(gain[0]))
 
 
-def phase_margin(freq, gain_complex):
-    """Worst phase margin over the falling unity-gain crossings of a loop gain, degrees.
-
-    The loop gain of a negative-feedback loop has a positive real part at low
-    frequency, so its phase is unwrapped from there. A loop that is AC coupled
-    (a pseudo-resistor bias) starts below unity and rises first; only the
-    crossings where the gain falls through unity carry a margin.
-    """
-    freq, gain = _loop(freq, gain_complex)
-    magnitude = np.abs(gain)
+def _positive_real(freq, gain):
     if gain[0].real <= 0:
         raise ValueError(
             f"loop gain at {freq[0]:g} Hz is not positive real (phase "
             f"{math.degrees(np.angle(gain[0])):.1f} deg); check the probe sign or start the sweep lower")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+
+def _worst_margin(freq, magnitude, phase):
+    """Smallest 180 + phase in degrees over the falling unity crossings of magnitude."""
     level = np.log(magnitude)
     above = level > 0
     crossings = np.nonzero(above[:-1] & ~above[1:])[0]
@@ -459,13 +453,31 @@ def phase_margin(freq, gain_complex):
     return float(min(margins))
 
 
-def sense_at(freq, gain_complex, sense_complex, f_sense):
-    """Loop gain with its sense transfer taken at f_sense instead of at f.
+def phase_margin(freq, gain_complex):
+    """Worst phase margin over the falling unity-gain crossings of a loop gain, degrees.
 
-    Returns gain(f) |sense(f_sense)| / sense(f). A chopped loop demodulates
-    what it senses at the chopping frequency, so that transfer enters its
-    baseband loop as a gain without phase. The magnitude at f_sense is
-    log-log interpolated on the grid, which must hold f_sense.
+    The loop gain of a negative-feedback loop has a positive real part at low
+    frequency, so its phase is unwrapped from there. A loop that is AC coupled
+    (a pseudo-resistor bias) starts below unity and rises first; only the
+    crossings where the gain falls through unity carry a margin.
+    """
+    freq, gain = _loop(freq, gain_complex)
+    _positive_real(freq, gain)
+    return _worst_margin(freq, np.abs(gain), np.degrees(np.unwrap(np.angle(gain))))
+
+
+def sense_margin(freq, gain_complex, sense_complex, f_sense):
+    """Phase margin of a loop gain with its sense transfer taken at f_sense, degrees.
+
+    The loop is T(f) = gain(f) |sense(f_sense)| / sense(f). A chopped loop
+    demodulates what it senses at the chopping frequency, so that transfer
+    enters its baseband loop as a gain without phase. Below the sense corner
+    T of an integrating loop lies near -90 deg, on either side, so T has no
+    positive real end to unwrap its phase from. The phase of gain is
+    therefore unwrapped from the lowest frequency, where gain must be
+    positive real as in phase_margin, and the phase of sense from f_sense,
+    where sense must have a positive real part. Magnitude and phase at
+    f_sense are interpolated in log f on the grid, which must hold f_sense.
     """
     freq, gain = _loop(freq, gain_complex)
     freq, sense = _sweep(freq, sense_complex, "sense_complex", complex)
@@ -473,8 +485,18 @@ def sense_at(freq, gain_complex, sense_complex, f_sense):
     magnitude = np.abs(sense)
     if np.any(magnitude == 0):
         raise ValueError("sense transfer is zero at some frequency")
+    _positive_real(freq, gain)
     at_sense = float(_log_interp(freq, magnitude, f_sense))
-    return gain * at_sense / sense
+    sense_phase = np.unwrap(np.angle(sense))
+    phase_at = float(np.interp(math.log(f_sense), np.log(freq), sense_phase))
+    turns = round(phase_at / (2 * math.pi))
+    sense_phase = sense_phase - turns * 2 * math.pi
+    phase_at -= turns * 2 * math.pi
+    if abs(phase_at) >= math.pi / 2:
+        raise ValueError(f"sense transfer at {f_sense:g} Hz has phase {math.degrees(phase_at):.1f} deg, "
+                         "not a positive real part; check the sense sign")
+    phase = np.degrees(np.unwrap(np.angle(gain)) - sense_phase)
+    return _worst_margin(freq, np.abs(gain) * at_sense / magnitude, phase)
 
 
 def worst(values, sense):

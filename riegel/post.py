@@ -279,14 +279,13 @@ def start(args):
     return [("t_start_us", worst * 1e6)]
 
 
-def loop_gains(loop, args):
-    """Loop gain of each phase; the RRL's with its sense transfer at --f-chop."""
+def margins(loop, args):
+    """Phase margin of each phase; the RRL's with its sense transfer taken at --f-chop."""
     if loop != "rrl":
-        for freq, loop_gain in complex_phases(f"stab_{loop}", ("t",), args.phases):
-            yield freq, loop_gain
-        return
-    for freq, loop_gain, sense in complex_phases("stab_rrl", ("t", "hs"), args.phases):
-        yield freq, measure.sense_at(freq, loop_gain, sense, args.f_chop)
+        return [measure.phase_margin(freq, loop_gain)
+                for freq, loop_gain in complex_phases(f"stab_{loop}", ("t",), args.phases)]
+    return [measure.sense_margin(freq, loop_gain, sense, args.f_chop)
+            for freq, loop_gain, sense in complex_phases("stab_rrl", ("t", "hs"), args.phases)]
 
 
 def stab(args):
@@ -298,8 +297,7 @@ def stab(args):
     figures, misses = [], []
     for loop in (loop for loop in LOOPS if loop in loops):
         try:
-            margins = [measure.phase_margin(freq, loop_gain) for freq, loop_gain in loop_gains(loop, args)]
-            figures.append((f"pm_{loop}_deg", measure.worst(margins, "min")))
+            figures.append((f"pm_{loop}_deg", measure.worst(margins(loop, args), "min")))
         except (PostError, ValueError) as error:
             misses.append(f"{loop}: {error}")
     if args.a0:

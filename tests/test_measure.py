@@ -421,47 +421,67 @@ def sense_high_pass(f, corner):
     return s / (1 + s)
 
 
-def test_sense_at_cancels_sense_corner():
+def test_sense_margin_cancels_sense_corner():
     # integrator pole at 1 Hz, second pole at the 500 Hz crossover, sense corner at 850 Hz
     pole1, crossover, corner = 1.0, 500.0, 850.0
     gain = math.sqrt(2) * math.sqrt(1 + (crossover / pole1) ** 2)
     wanted = two_pole(LOOP_FREQ, gain, pole1, crossover)
     sense = sense_high_pass(LOOP_FREQ, corner)
-    at_chop = abs(sense_high_pass(1e4, corner))
-    held = wanted * sense / at_chop
+    held = wanted * sense / abs(sense_high_pass(1e4, corner))
     with pytest.raises(ValueError, match="never falls"):
         measure.phase_margin(LOOP_FREQ, held)
-    loop = measure.sense_at(LOOP_FREQ, held, sense, 1e4)
-    assert np.allclose(loop, wanted, rtol=1e-6)
     expected = 135 - math.degrees(math.atan(crossover / pole1))
-    assert measure.phase_margin(LOOP_FREQ, loop) == pytest.approx(expected, abs=0.1)
+    assert measure.sense_margin(LOOP_FREQ, held, sense, 1e4) == pytest.approx(expected, abs=0.1)
+    # a sense of any constant gain leaves the loop as it is
+    assert measure.sense_margin(LOOP_FREQ, wanted, 0.3 * np.ones(LOOP_FREQ.size), 1e4) == \
+        pytest.approx(expected, abs=0.1)
 
 
-def test_sense_at_between_grid_points():
-    # 3 kHz lies between points of the grid; a flat sense of 0.5 leaves the loop as it is
+def test_sense_margin_past_minus_90_at_lowest_frequency():
+    # integrator with a pole at 5 Hz and a zero at 50 Hz: -100.2 deg at 1 Hz,
+    # where only the held loop is positive real, and 90 + atan(10) - atan(100)
+    # deg of margin at the 500 Hz crossover
+    def shape(f):
+        s = 1j * f
+        return (1 + s / 50.0) / (s * (1 + s / 5.0))
+    wanted = shape(LOOP_FREQ) / abs(shape(500.0))
     sense = sense_high_pass(LOOP_FREQ, 850.0)
-    loop = measure.sense_at(LOOP_FREQ, np.ones(LOOP_FREQ.size), sense, 3e3)
-    assert loop[0] == pytest.approx(abs(sense_high_pass(3e3, 850.0)) / sense[0], rel=1e-4)
-    flat = measure.sense_at(LOOP_FREQ, 2 + 1j * LOOP_FREQ, 0.5 * np.ones(LOOP_FREQ.size), 1e4)
-    assert np.allclose(flat, 2 + 1j * LOOP_FREQ)
+    held = wanted * sense / abs(sense_high_pass(1e4, 850.0))
+    assert wanted[0].real < 0 < held[0].real
+    expected = 90 + math.degrees(math.atan(10.0) - math.atan(100.0))
+    assert measure.sense_margin(LOOP_FREQ, held, sense, 1e4) == pytest.approx(expected, abs=0.1)
 
 
-def test_sense_at_garbled():
+def test_sense_margin_between_grid_points():
+    # 3 kHz lies between points of the grid, and the sense is taken there
+    pole1, crossover, corner = 1.0, 500.0, 850.0
+    gain = math.sqrt(2) * math.sqrt(1 + (crossover / pole1) ** 2)
+    sense = sense_high_pass(LOOP_FREQ, corner)
+    held = two_pole(LOOP_FREQ, gain, pole1, crossover) * sense / abs(sense_high_pass(3e3, corner))
+    assert np.min(np.abs(LOOP_FREQ / 3e3 - 1)) > 0.01
+    expected = 135 - math.degrees(math.atan(crossover / pole1))
+    assert measure.sense_margin(LOOP_FREQ, held, sense, 3e3) == pytest.approx(expected, abs=0.1)
+    # at 10 kHz the sense passes more, so the loop crosses later with less margin
+    assert measure.sense_margin(LOOP_FREQ, held, sense, 1e4) < expected - 0.5
+
+
+def test_sense_margin_garbled():
     sense = sense_high_pass(LOOP_FREQ, 850.0)
-    loop = two_pole(LOOP_FREQ, 1e3, 1.0, 500.0)
+    loop = two_pole(LOOP_FREQ, 1e3, 1.0, 500.0) * sense
     with pytest.raises(ValueError, match="outside the density grid"):
-        measure.sense_at(LOOP_FREQ, loop, sense, 2e8)
+        measure.sense_margin(LOOP_FREQ, loop, sense, 2e8)
     with pytest.raises(ValueError, match="has"):
-        measure.sense_at(LOOP_FREQ, loop, sense[1:], 1e4)
+        measure.sense_margin(LOOP_FREQ, loop, sense[1:], 1e4)
     with pytest.raises(ValueError, match="sense transfer is zero"):
-        measure.sense_at(LOOP_FREQ, loop, np.where(LOOP_FREQ < 2, 0, sense), 1e4)
+        measure.sense_margin(LOOP_FREQ, loop, np.where(LOOP_FREQ < 2, 0, sense), 1e4)
     with pytest.raises(ValueError, match="f_sense must be positive"):
-        measure.sense_at(LOOP_FREQ, loop, sense, -1e4)
+        measure.sense_margin(LOOP_FREQ, loop, sense, -1e4)
     with pytest.raises(ValueError, match="sense_complex is missing"):
-        measure.sense_at(LOOP_FREQ, loop, None, 1e4)
-    # a swapped sense pair turns the loop's sign, which the margin refuses
-    with pytest.raises(ValueError, match="positive real"):
-        measure.phase_margin(LOOP_FREQ, measure.sense_at(LOOP_FREQ, loop * sense, -sense, 1e4))
+        measure.sense_margin(LOOP_FREQ, loop, None, 1e4)
+    with pytest.raises(ValueError, match="check the sense sign"):
+        measure.sense_margin(LOOP_FREQ, loop, -sense, 1e4)
+    with pytest.raises(ValueError, match="check the probe sign"):
+        measure.sense_margin(LOOP_FREQ, -loop, sense, 1e4)
 
 
 # ----------------------------------------------------------------------------

@@ -436,7 +436,7 @@ def test_stab_rrl_sense_faults(tmp_path):
     path = tmp_path / "stab_rrl_phase2.txt"
     sense = high_pass(2e3)
     write_table(path, {"frequency": STAB_FREQ, "t": two_pole_loop(10.0, 300.0)[0] * sense, "hs": -sense})
-    assert_fails(run_post(tmp_path, "stab", "--loops", "rrl"), "not positive real")
+    assert_fails(run_post(tmp_path, "stab", "--loops", "rrl"), "check the sense sign")
     write_table(path, {"frequency": STAB_FREQ, "t": two_pole_loop(10.0, 300.0)[0]})
     result = run_post(tmp_path, "stab")
     assert set(figures(result)) == {"pm_dm_deg", "pm_cm_deg"}
