@@ -301,7 +301,8 @@ def stab(args):
         except (PostError, ValueError) as error:
             misses.append(f"{loop}: {error}")
     if args.a0:
-        gains = [measure.dc_gain_db(freq, gain) for freq, gain in complex_phases("stab_a0", ("a",), args.phases)]
+        gains = [measure.dc_gain_db(freq, gain)
+                 for freq, gain in complex_phases("stab_a0", ("a",), args.phases)]
         figures.append(("a0_db", measure.worst(gains, "min")))
     if not figures:
         raise PostError("; ".join(misses))

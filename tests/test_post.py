@@ -377,7 +377,9 @@ def high_pass(corner):
 def stab_files(folder):
     # phase 1 has the lower margin on dm and rrl, phase 2 on cm, so the worst is taken in both orders
     margins = {}
-    poles = {"dm": ((10.0, 1e5), (1e4, 1e5)), "cm": ((1e5, 1e6), (1e3, 1e6)), "rrl": ((1.0, 500.0), (10.0, 300.0))}
+    poles = {"dm":  ((10.0, 1e5), (1e4, 1e5)),
+             "cm":  ((1e5, 1e6), (1e3, 1e6)),
+             "rrl": ((1.0, 500.0), (10.0, 300.0))}
     # The rrl files hold the held loop: the known loop times a sense high-pass
     # over its magnitude at 10 kHz, whose corner the post script must cancel.
     sense_corners = (850.0, 2e3)
