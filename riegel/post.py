@@ -26,6 +26,7 @@ BAND      = (0.5, 250.0)
 LOOPS     = ("dm", "cm", "rrl")
 RUN_LOG   = "run.log"
 FALLBACK  = "Transient op started"
+DRIFT     = 0.1       # of gp_shift, drift across the window that is noted
 
 # Device groups of the noise table, searched in order on the device path.
 # The OTA's devices join their group by their nets (ota_groups), because
@@ -104,14 +105,15 @@ def table(name, vectors):
     return [data[vector] for vector in vectors]
 
 
-def complex_phases(stem, vector, phases):
-    """Frequency and complex vector of each phase's file STEM_PHASE.txt."""
+def complex_phases(stem, vectors, phases):
+    """Frequency and complex vectors of each phase's file STEM_PHASE.txt."""
     for phase in phases:
         name = f"{stem}_{phase}.txt"
-        freq, values = table(name, ("frequency", vector))
-        if values.dtype.kind != "c":
-            raise PostError(f"{name}: vector {vector} is real, the ac result is complex")
-        yield freq, values
+        freq, *values = table(name, ("frequency", *vectors))
+        for vector, value in zip(vectors, values):
+            if value.dtype.kind != "c":
+                raise PostError(f"{name}: vector {vector} is real, the ac result is complex")
+        yield freq, *values
 
 
 def fallbacks(name=RUN_LOG):
@@ -144,13 +146,34 @@ def gain(args):
             ("vout_low_mv",  out_low * 1e3)]
 
 
+CHOP_VECTORS = ("time", "vout", "gp", "gn", "vcmi")
+
+
 def chop(args):
-    time, vout = table("chop.txt", ("time", "vout"))
-    vout   = real("vout", vout)
-    mean   = measure.period_average(time, vout, args.period, *args.window)
-    ripple = measure.folded_pp(time, vout, args.period, *args.window)
+    """Offset and ripple of the output, and the larger shift of the period-averaged
+    GP, GN from the period-averaged VCMI, all in the same window. The shift's
+    drift is the larger change of either shift from the window's first whole
+    period to its last, printed beside it with a note when it is large."""
+    data = dict(zip(CHOP_VECTORS, table("chop.txt", CHOP_VECTORS)))
+    for vector in CHOP_VECTORS:
+        real(vector, data[vector])
+    time   = data["time"]
+    mean   = measure.period_average(time, data["vout"], args.period, *args.window)
+    ripple = measure.folded_pp(time, data["vout"], args.period, *args.window)
+    shifts, drifts = [], []
+    for vector in ("gp", "gn"):
+        offset = data[vector] - data["vcmi"]
+        series = measure.period_series(time, offset, args.period, *args.window)
+        shifts.append(abs(measure.period_average(time, offset, args.period, *args.window)))
+        drifts.append(abs(series[-1][1] - series[0][1]))
+    shift, drift = max(shifts), max(drifts)
+    if drift > DRIFT * shift:
+        print(f"post chop: GP, GN shift from VCMI still moves {drift * 1e3:.3g} mV across the window, "
+              f"against {shift * 1e3:.3g} mV averaged", file=sys.stderr)
     return [("offset_uv",   abs(mean) / args.gain * 1e6),
-            ("ripple_mvpp", ripple * 1e3)]
+            ("ripple_mvpp", ripple * 1e3),
+            ("gp_shift_mv", shift * 1e3),
+            ("gp_drift_mv", drift * 1e3)]
 
 
 WAKE_VECTORS = ("time", "vout", "ready", "pd", "vin", "vpin", "iin")
@@ -256,6 +279,15 @@ def start(args):
     return [("t_start_us", worst * 1e6)]
 
 
+def margins(loop, args):
+    """Phase margin of each phase; the RRL's with its sense transfer taken at --f-chop."""
+    if loop != "rrl":
+        return [measure.phase_margin(freq, loop_gain)
+                for freq, loop_gain in complex_phases(f"stab_{loop}", ("t",), args.phases)]
+    return [measure.sense_margin(freq, loop_gain, sense, args.f_chop)
+            for freq, loop_gain, sense in complex_phases("stab_rrl", ("t", "hs"), args.phases)]
+
+
 def stab(args):
     """Margins of each loop; a loop that gives none is reported and left out."""
     loops = [loop.strip() for loop in args.loops.split(",") if loop.strip()]
@@ -265,13 +297,12 @@ def stab(args):
     figures, misses = [], []
     for loop in (loop for loop in LOOPS if loop in loops):
         try:
-            margins = [measure.phase_margin(freq, loop_gain)
-                       for freq, loop_gain in complex_phases(f"stab_{loop}", "t", args.phases)]
-            figures.append((f"pm_{loop}_deg", measure.worst(margins, "min")))
+            figures.append((f"pm_{loop}_deg", measure.worst(margins(loop, args), "min")))
         except (PostError, ValueError) as error:
             misses.append(f"{loop}: {error}")
     if args.a0:
-        gains = [measure.dc_gain_db(freq, gain) for freq, gain in complex_phases("stab_a0", "a", args.phases)]
+        gains = [measure.dc_gain_db(freq, gain)
+                 for freq, gain in complex_phases("stab_a0", ("a",), args.phases)]
         figures.append(("a0_db", measure.worst(gains, "min")))
     if not figures:
         raise PostError("; ".join(misses))
@@ -404,7 +435,7 @@ def parser():
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.set_defaults(run=gain)
 
-    command = benches.add_parser("chop", help="chop.txt: time, vout")
+    command = benches.add_parser("chop", help="chop.txt: time, vout, gp, gn, vcmi")
     command.add_argument("--window", type=window, required=True, help="T0:T1, s")
     command.add_argument("--period", type=positive, default=PERIOD, help="chopper period, s")
     command.add_argument("--gain", type=positive, default=40.0, help="linear gain")
@@ -426,10 +457,12 @@ def parser():
                          help="the second wake-up runs from the first PD fall after this time, s")
     command.set_defaults(run=wake_pair)
 
-    command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t")
+    command = benches.add_parser("stab", help="stab_LOOP_PHASE.txt: frequency, complex t (rrl also hs)")
     command.add_argument("--loops", default=",".join(LOOPS), help="comma list of dm, cm, rrl")
     command.add_argument("--phases", type=lambda text: text.split(","), default=["phase1", "phase2"],
                          help="comma list of file suffixes, worst taken")
+    command.add_argument("--f-chop", type=positive, default=10e3,
+                         help="chopper frequency, Hz, at which the RRL's sense transfer hs is taken")
     command.add_argument("--a0", action="store_true",
                          help="also stab_a0_PHASE.txt: frequency, complex a (OTA gain)")
     command.set_defaults(run=stab)
