@@ -157,6 +157,16 @@ leakage that sets i_pd and gp_shift, so it stays on in the sign-off and the
 kit's cards are not edited. No node of the circuit was found that a
 designer would mend. Open.
 
+Five more trials were made on the chop bench at tt, mismatch sample 3,
+which stops at the 0.7 ms edge without a step limit (item 52). It still
+stopped there with the sequencer's bridge edges at 10 ns instead of 1 ns,
+with ``trtol=1``, with the extraction's 73 resistor-body nets tied to ground
+by 1 GOhm instead of 1e15 Ohm, and with ``reltol=1e-3``, which reached the
+edge in half the CPU time and also stopped sample 1 at 0.95 ms. With
+``rshunt=1e10`` in place of 1e12 it ran to 2 ms, so some node has almost no
+DC path at that edge. A shunt of 10 GOhm would change the pseudo-resistor
+nodes and the pin currents, so it is not used.
+
 9. HOLD gates drawing current in power-down
 -------------------------------------------
 With HOLD driven from VDD in power-down, every HOLD switch of the cut blocks
@@ -465,6 +475,15 @@ the input impedance was 75 MOhm at tt, and the electrode's 51 kOhm with its
 drawn as Cfb's twin, 240 fF, and the input impedance is 140 MOhm at tt
 (wake bench). Fixed.
 
+These impedances, like the 188.8 MOhm of the later sign-off runs, took the
+input current from the 51 kOhm resistors alone. In the 1.9 to 2.4 ms window
+the electrode's 47 nF still carries more than half of it (time constant
+2.4 ms), so they read about 2.2 times high. The wake benches now feed each
+pin through a 0 V source and take the whole pin current. A rerun of the
+previous sign-off run's wake folder at tt gives 85.1 MOhm against 188.8
+(resistor current 26.5 pA and capacitor current 33.1 pA, 58.7 pA through
+the sources). The 75 and 140 MOhm above were not rerun.
+
 40. Output still moving at the end of the wake deck
 ---------------------------------------------------
 With the drift check of the wake measurement, the wake bench at tt gives no
@@ -660,6 +679,17 @@ is not traced. With the RRL output opened, as the stab bench opens it,
 the same deck gives 87.7 dB, against stab's 93.3 dB. The model bench
 therefore fits A0 with the RRL output opened, and says so in the deck.
 
+gp_shift now comes from the chopped run (design review D5): the chop bench
+writes GP, GN and VCMI, and the post takes the larger shift of GP or GN's
+period average from VCMI's over the 1.2 to 2.0 ms window, with its drift
+from the first to the last period. In a scratch rerun of the previous
+sign-off run's chop folder at tt sample 1 it reads 1.31 mV, still rising
+by about 0.18 mV a period after HOLD release (drift 1.27 mV over the
+window). A copy run to 5 ms gave 3.94 mV over 3 to 4 ms and 4.92 mV over
+4.2 to 5.0 ms, so the settled shift is about 5 to 8 mV, inside 20 mV, and
+the row reads a lower bound of it. The noise bench no longer prints
+gp_shift.
+
 46. Held RRL loop below unity at every frequency
 ------------------------------------------------
 The stab deck of item 45 at tt gives a held RRL loop gain of 0.58 from 1 Hz
@@ -674,6 +704,19 @@ sense corner well below it, for example 50 Hz for a held DC gain of
 about 12. That takes sense pseudo-resistors about 20 times higher, whose drop for
 ten times the integrator pair's gate current must stay under 20 mV, and a
 slower recovery of the sense nodes after HOLD (item 47). Not built. Open.
+
+pm_rrl is now the phase margin of the held loop with the sense transfer
+taken at the chopping frequency, T(f) = T_held(f) |H_s(10 kHz)| / H_s(f),
+where H_s is the held transfer from the differential output to the
+differential sense nodes in the same .ac (design review D6). The magnitude
+of H_s(10 kHz) is used, because the demodulated loop sees it as a gain.
+In ``signoff sim`` runs of the stab bench it reads 89.3, 86.8 and
+89.5 deg at tt, ss_cold and ff_hot. The held operating point puts the
+sense nodes 149 mV above REFERENCE at tt, so the held sense corner lies
+near 10 kHz there and |H_s(10 kHz)| is 0.63, while in a 5 ms chopped run
+they settle within 0.1 mV of REFERENCE. With |H_s(10 kHz)| at 0.86 the
+margin at tt moves from 89.3 to 89.1 deg. The sense corner is kept.
+Closed.
 
 47. Second wake-up still converging in the RRL
 ----------------------------------------------
@@ -775,3 +818,15 @@ through to 2 ms (offset 8.99 and 8.31 uV, ripple 15.7 and 17.8 mVpp, 514 and
 505 s of CPU). The stop at 0.7 ms is not mended (item 8), so a third of the
 runs at tt pay for a second run, and the saving is smaller than the 1.9
 times of item 48.
+
+53. Ripple folded on a coarse grid
+----------------------------------
+The ripple and glitch_range figures folded the output on 200 points a
+period, 0.5 us apart, and stepped over the spike of about 1 us that
+follows each chopper edge. They read about half the peak-to-peak (tt
+sample 1 7.82 mVpp, against 15.41 and 15.48 on 5,000 and 20,000 points).
+``measure.fold`` now folds on every phase at which the simulator wrote a
+time point, which needs no grid, and a test with a 1 us spike of known
+height checks it. Refolded, the previous sign-off run's chop runs read
+13.6 to 15.6 mVpp at tt, 15.5 to 17.7 at ss_cold and 11.8 to 13.6 at
+ff_hot, and glitch_range 114.9 and 107.6 mVpp at tt and ff_hot. Closed.
