@@ -167,6 +167,23 @@ edge in half the CPU time and also stopped sample 1 at 0.95 ms. With
 DC path at that edge. A shunt of 10 GOhm would change the pseudo-resistor
 nodes and the pin currents, so it is not used.
 
+A bisection of 51 scratch copies of the same run looked for that node, with
+10 to 100 GOhm to ground on sets of nodes and rshunt at 1e12. Ties on every
+named node, on the OTA and CMFB alone, or on the other 137 nodes all
+carried the run, but smaller sets gave no consistent answer: the PFL's
+CLAMP_1A and CLAMP_1B passed at 10 GOhm and stopped at 20 GOhm, and ties on
+nets that cannot float, such as VDDA at 100 GOhm or clkgen's CLKB, carried
+it too. Every tie moves the whole time grid from the first step, so the
+bisection tests the grid as much as the node. rshunt of 1e11 or less ran
+through in five of five trials, 3e11 and 1e12 stopped. At the last good
+point, the breakpoint at 0.7 ms, HOLD has not yet moved and every saved
+vector, internal nodes of the models included, lies between -0.2 and
+1.4 V. After the stop every device reads NaN. Setting the kit's induced
+gate noise off (swign) changed nothing. In this deck the NaN warnings of
+ngspice's debug output that name VCM all come from the first Newton attempt
+of the operating point, before gmin stepping, so they say nothing about
+the 0.7 ms stop. No node was found that a designer would mend. Open.
+
 9. HOLD gates drawing current in power-down
 -------------------------------------------
 With HOLD driven from VDD in power-down, every HOLD switch of the cut blocks
@@ -798,7 +815,7 @@ any ngspice error in a deck's log as a failed run. The transient benches
 run) are therefore command benches of ``riegel/transient.py``. It runs the
 deck with ngspice's own largest step (the print step, 0.2 us), and a run
 that stops short of its end, or logs an error, is run again from the start
-with a 50 ns and then a 25 ns limit, each a fresh ngspice run. stderr says
+with a 50, a 25 and then a 10 ns limit, each a fresh ngspice run. stderr says
 which attempt stopped, where and with what step, and ``transient.txt`` in
 the run folder keeps each attempt with the ngspice line that stopped it.
 The figures come from the one run that reached its end with no error.

@@ -31,7 +31,7 @@ from pathlib import Path
 from riegel import measure
 from riegel.spice import SpiceError, environment, errors, read_deck, run, write_deck
 
-STEP_LIMITS = (None, 50e-9, 25e-9)     # s, first run as written, then reruns
+STEP_LIMITS = (None, 50e-9, 25e-9, 10e-9)   # s, first run as written, then reruns
 END_SLACK   = 1e-9                     # s, last time point against the stop time
 SUMMARY     = "transient.txt"
 
