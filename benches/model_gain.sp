@@ -24,8 +24,8 @@ VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* No step limit: riegel.transient reruns a run that stops with one,
-* failures item 48
+* riegel.transient adds a 50 ns step limit, and a smaller one to a rerun
+* of a run that stops, failures items 8 and 52
 tran 0.2u 2.1m
 let vin  = v(SP) - v(SN)
 let vout = v(OUTP) - v(OUTN)

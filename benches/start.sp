@@ -21,8 +21,8 @@ VPD  PDS  0  PWL(0 0  0.4m 0  0.40001m {vdd}  0.6m {vdd}  0.60001m 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* No step limit: riegel.transient reruns a run that stops with one,
-* failures item 48
+* riegel.transient adds a 50 ns step limit, and a smaller one to a rerun
+* of a run that stops, failures items 8 and 52
 tran 0.2u 1m
 let vcmi    = v(XDUT.XANALOG.VCMI)
 let bias_ok = v(XDUT.XANALOG.BIAS_OK)

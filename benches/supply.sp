@@ -20,8 +20,8 @@ VPD  PDS  0  PWL(0 {vdd}  20u {vdd}  20.01u 0  1.5m 0  1.50001m {vdd})
 * where Newton had stopped, failures item 8
 .option klu rshunt=1e12
 .control
-* No step limit: riegel.transient reruns a run that stops with one,
-* failures item 48
+* riegel.transient adds a 50 ns step limit, and a smaller one to a rerun
+* of a run that stops, failures items 8 and 52
 tran 0.2u 2.2m
 * Each pin's mean current is taken over whole clock periods, and the
 * magnitudes are summed, so current that one pin takes back from another

@@ -22,8 +22,8 @@ VPD  PDS  0  PWL(0 {vdd}  0.02m {vdd}  0.02001m 0  2.0m 0  2.00001m {vdd}  2.02m
 .control
 set wr_singlescale
 set wr_vecnames
-* No step limit: riegel.transient reruns a run that stops with one,
-* failures item 48
+* riegel.transient adds a 50 ns step limit, and a smaller one to a rerun
+* of a run that stops, failures items 8 and 52
 tran 0.2u 4.0m
 let vout  = v(OUTP) - v(OUTN)
 let ready = v(READY)

@@ -808,33 +808,33 @@ RTL and the kit's Liberty, not a transistor netlist, so the bench has no
 -----------------------------------------------------
 Three transient runs of each sign-off stopped at ss_cold even with the 50 ns
 limit (item 8), so offset, ripple, wakeup, zin, gain_range and glitch_range
-gave no figure there, and the limit on every run cost CPU time (item 48).
-A second ``tran`` in the same deck is voided by signoff, whose check takes
-any ngspice error in a deck's log as a failed run. The transient benches
-(gain, supply, chop, wake, wake_mm, start, and the model bench's transistor
-run) are therefore command benches of ``riegel/transient.py``. It runs the
-deck with ngspice's own largest step (the print step, 0.2 us), and a run
-that stops short of its end, or logs an error, is run again from the start
-with a 50, a 25 and then a 10 ns limit, each a fresh ngspice run. stderr says
-which attempt stopped, where and with what step, and ``transient.txt`` in
-the run folder keeps each attempt with the ngspice line that stopped it.
-The figures come from the one run that reached its end with no error.
-``tests/test_transient.py`` tests the ladder on a stand-in ngspice that
-stops every run without a limit.
+gave no figure there. A second ``tran`` in the same deck is voided by
+signoff, whose check takes any ngspice error in a deck's log as a failed
+run. The transient benches (gain, supply, chop, wake, wake_mm, start, and
+the model bench's transistor run) are therefore command benches of
+``riegel/transient.py``. A run that stops short of its end, or logs an
+error, is run again from the start with a smaller step limit, each a fresh
+ngspice run. stderr says which attempt stopped, where and with what step,
+and ``transient.txt`` in the run folder keeps each attempt with the ngspice
+line that stopped it. The figures come from the one run that reached its
+end with no error. ``tests/test_transient.py`` tests the ladder on a
+stand-in ngspice that stops every run above a given limit.
 
-In a ``signoff sim`` of the chop bench at tt, samples 1, 2, 5 and 6
-finished without a limit in 204 to 216 s of CPU, and samples 3 and 4
-stopped at the 0.7 ms edge after 73 and 76 s and finished with the 50 ns
-limit in 300 s (six runs sharing the machine with three others). Against
-the previous sign-off run with the limit, the offsets moved by 0.003 to
-0.006 uV (0.05 to 0.09 % for samples 1, 2 and 5, and 0.4 % of the 1.23 uV
-of sample 6) and the ripple, folded on the simulator's points, by 0.01 to
-0.1 %. In scratch copies of the previous sign-off run's ss_cold folders
-with a 25 ns limit, chop samples 2 and 3, which stop with 50 ns, ran
-through to 2 ms (offset 8.99 and 8.31 uV, ripple 15.7 and 17.8 mVpp, 514 and
-505 s of CPU). The stop at 0.7 ms is not mended (item 8), so a third of the
-runs at tt pay for a second run, and the saving is smaller than the 1.9
-times of item 48.
+The first ladder ran each deck with ngspice's own largest step (0.2 us)
+and reran with 50, 25 and 10 ns, to keep the limit's CPU time off the runs
+that need none. In a ``signoff sim`` of the chop bench at tt, four of six
+runs finished without a limit in 204 to 216 s, and against the 50 ns runs
+of the previous sign-off their offsets moved by 0.003 to 0.006 uV and their
+ripple by 0.01 to 0.1 %. In the first ``.ci/run`` of this landing, however,
+24 of the 36 first runs stopped without a limit, all six ff_hot chop runs
+and all six wake_mm runs among them, mostly at the 0.7 ms edge where HOLD
+falls. The stopped first runs cost 44 of the 241 CPU minutes of the
+transient benches, and the run used 296 CPU minutes against 287 for the
+landing before. Chop at ss_cold sample 2 stopped again with 50 ns at
+0.1 ms and finished with 25 ns (offset 8.99 uV, ripple 15.7 mVpp), so every
+transient run of the sign-off gave its figure. The first run now takes the
+50 ns limit, and a stopped run is rerun with 25 and then 10 ns. The saving
+in CPU time that the review expected is not reached (item 48).
 
 53. Ripple folded on a coarse grid
 ----------------------------------

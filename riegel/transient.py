@@ -5,10 +5,10 @@
 
 ngspice stops some transient runs of the macro with 'timestep too small' at
 a clock edge, and which runs stop moves with any change of step (failures
-items 8 and 48). A step limit carries most of them but costs about twice
-the CPU time. The deck therefore runs first as written, with ngspice's own
-largest step, and a run that stops short of its end is run again from the
-start with each limit of STEP_LIMITS in turn. Each rerun is a fresh ngspice
+items 8 and 48). Without a step limit most runs stop at the clock edge
+where HOLD falls (failures item 52), so the first run takes a 50 ns limit,
+and a run that stops short of its end is run again from the start with
+each smaller limit of STEP_LIMITS in turn. Each rerun is a fresh ngspice
 run, so the figures come from one run that reached its end with no error.
 
 The deck from benches/ gets signoff's header and cells in front. Its
@@ -31,7 +31,7 @@ from pathlib import Path
 from riegel import measure
 from riegel.spice import SpiceError, environment, errors, read_deck, run, write_deck
 
-STEP_LIMITS = (None, 50e-9, 25e-9, 10e-9)   # s, first run as written, then reruns
+STEP_LIMITS = (50e-9, 25e-9, 10e-9)   # s, first run, then reruns
 END_SLACK   = 1e-9                     # s, last time point against the stop time
 SUMMARY     = "transient.txt"
 

@@ -28,7 +28,7 @@ DECK = textwrap.dedent("""\
     """)
 
 # A stand-in for ngspice that stops every run without a step limit of at
-# most 50 ns at 40 us, as the macro stops at a clock edge.
+# most 25 ns at 40 us, as the macro stops at a clock edge.
 FAKE_NGSPICE = textwrap.dedent("""\
     #!{python}
     import re, sys
@@ -37,7 +37,7 @@ FAKE_NGSPICE = textwrap.dedent("""\
     scale = {{"u": 1e-6, "n": 1e-9, "m": 1e-3}}
     value = lambda f: float(f[:-1]) * scale[f[-1]] if f[-1] in scale else float(f)
     stop = value(fields[1])
-    limited = len(fields) > 3 and value(fields[3]) <= 50e-9
+    limited = len(fields) > 3 and value(fields[3]) <= 25e-9
     end = stop if limited else 40e-6
     with open("rc.txt", "w") as handle:
         handle.write("time v(OUT)\\n")
@@ -129,7 +129,7 @@ def test_a_stopped_run_is_rerun_with_a_limit(bench, tmp_path, monkeypatch, capsy
     assert "aborted" not in text
     rows = (folder / transient.SUMMARY).read_text().splitlines()
     assert [row.split()[3] for row in rows[1:]] == ["stopped", "finished"]
-    assert (folder / "rc_limit_50ns.sp").read_text().count("tran 1u 100u 0 5e-08") == 1
+    assert (folder / "rc_limit_25ns.sp").read_text().count("tran 1u 100u 0 2.5e-08") == 1
     report = capsys.readouterr().err
     assert "stopped short of 0.0001 s, at 4e-05 s" in report
     assert "too small" not in report and "aborted" not in report
