@@ -177,19 +177,19 @@ landing, unless they name another run.
        KLU names r3_cmc resistor nodes as singular where Newton fails.
        Every transient deck runs KLU, rshunt = 1e12 and a 50 ns limit.
      - every transient row of ``signoff run`` at every corner and sample
-     - open: 3 of 35 transient runs still stop, all at ss_cold (chop samples 2 and 3 at 0.1 and 0.5 ms, wake at 2.3 ms); a held-clock scratch deck stops at HOLD release on a NaN that goes with the kit's NMOS gate current switched off (item 8); pending
+     - every transient run now gives its figure, a stopped run being rerun with a smaller step limit (D4, item 52); the cause of the stops is not found (item 8)
    * - R2
      - Gate-at-VSS pseudo-resistors spread from 4.6 MOhm to 0.44 GOhm, so
        noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
      - The pseudo-resistors take their gate from a replica of VCMI at a small set current (bias port PSEUDO_GATE), 352 MOhm at tt. The input pair is 160 um2 in 1 um fingers, and the VCMI replica uses the pair's fingers (``doc/failures.rst`` items 30 to 33).
      - ``noise_10k``, ``gp_shift``; noise bench group table, with the OTA's devices grouped by their nets so that the extracted OTA is grouped too
-     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points, input pair 52 to 54 % of the noise power; gp_shift pending, the bench reads 15 to 208 mV from unsettled operating points, because the held phase leaves two differential modes without a DC path (items 33 and 45)
+     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points, input pair 52 to 54 % of the noise power; gp_shift met, 0.21 to 3.60 mV from the chopped run (D5)
    * - R3
      - RRL integrator with a DC gain of about 2, so offset reaches 278 uV
        and ripple 529 mVpp, and pm_rrl has no crossing.
      - A cascoded gm-C integrator with a 40 um2 PMOS pair, chopped pair and sinks, 53 dB of DC gain at tt (``doc/failures.rst`` items 12 and 34 to 38). rrl_overshoot is taken from the mismatch wake runs.
      - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
-     - offset 0.5 to 8.8 uV and ripple 5.6 to 12.0 mVpp where runs finish, two ss_cold samples stopped; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl 88.1 deg at ss_cold, at tt and ff_hot the held loop gain stays below unity because the sense corner lies above the loop's crossover (items 45 and 46); pending
+     - offset 0.53 to 8.99 uV and ripple 11.8 to 17.8 mVpp in all 18 runs, met; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl met, 86.8 to 89.5 deg with the sense transfer taken at 10 kHz (D6)
    * - R4
      - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
        gain at +5 mV is 2.5 % low.
@@ -197,7 +197,7 @@ landing, unless they name another run.
        PTAT reference near 0.2 V (``doc/failures.rst`` items 27 and 28).
        The cascode has 292 mV at ss_cold at zero input.
      - new row ``gain_range`` (+5 to +4 mV, wake bench), ``a0``
-     - gain_range 32.16 and 32.10 dB at tt and ff_hot, the ss_cold run stopped; a0 93.3, 98.8 and 79.4 dB at tt, ss_cold and ff_hot, the last short by 0.6 dB since the chopper moved (item 44); pending
+     - gain_range 32.16, 32.12 and 32.10 dB, met; a0 93.3, 98.8 and 79.4 dB at tt, ss_cold and ff_hot, the last short by 0.6 dB since the chopper moved (item 44); pending
    * - R5
      - At ss_cold the output still falls 0.11 mV a period at the end of the
        wake deck, so settling taken from the last two periods is early.
@@ -206,21 +206,21 @@ landing, unless they name another run.
        input impedance from 75 to 140 MOhm at tt (wake bench).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
        ``doc/failures.rst`` item 42
-     - wakeup 1.0 ms at tt and ff_hot, the ss_cold run stopped at 2.3 ms; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where in sample 4 the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
+     - wakeup 1.0, 0.95 and 1.0 ms, met; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where in sample 4 the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
    * - R6
      - Power-down current counted from VDD alone; the PFL's VCM clamps leak
        7.8 nA at ff_hot.
-     - The supply bench sums VDD, VCM, PD and CLK. The PFL's output-side
-       clamps are stacks of three ELTs.
+     - The supply bench sums the current of every pin (D3). The PFL's
+       output-side clamps are stacks of three ELTs.
      - ``i_pd`` at ff_hot
-     - met, 9.6 nA at ff_hot from all four pins (VDD 6.2, VCM 1.5, PD 1.2, CLK 0.6)
+     - met, 10.45 nA at ff_hot from every pin (VDD 6.2, VCM 1.5, PD 1.2, CLK 0.6, INP and INN 0.44 each)
    * - R7
      - The swapped Cfb and Cpf pull the outputs by about 76 mVpp at each
        chopper edge at +5 mV, unseen at zero input.
      - Printed as the stretch row ``glitch_range`` from the wake bench at
        +5 mV. Not yet reduced.
      - ``glitch_range`` (stretch)
-     - printed, 82.2 and 72.0 mVpp at tt and ff_hot, the ss_cold run stopped; not reduced (``doc/failures.rst`` item 40)
+     - printed, 114.9, 120.7 and 107.6 mVpp on the fold of D1; not reduced (``doc/failures.rst`` item 40)
    * - R8
      - Start-up 350 us at ss_cold; A0 72.2 dB at ss_cold, and 78.3 dB in a
        block run against 116.5 dB in the sign-off bench at ff_hot.
@@ -245,3 +245,91 @@ landing, unless they name another run.
      - ``make test`` and ``make bench`` install ``requirements.txt`` first.
      - ``.ci/run`` with an empty HOME
      - fixed
+
+4. Review of the drawn core
+---------------------------
+
+The landing that drew the OTA, the CMFB and both choppers was reviewed from
+a sign-off run on a clean clone, with a few runs of the review's own. Its
+findings D1 to D8 concern the measurements and the runs, and D9 to D15 the
+circuit and the layout. The table below holds each finding taken up so
+far with its fix, the test or run that covers it and its status. Figures
+in the status column come from the sign-off run of this landing (the
+``.ci/run`` named in the README), unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 30 20 18
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - Ripple read at half its size: the fold on 200 points a period
+       stepped over the spike of about 1 us after each chopper edge.
+     - ``measure.fold`` folds on every phase at which the simulator wrote
+       a time point (``doc/failures.rst`` item 53). glitch_range takes the
+       same fold.
+     - ``test_folded_pp_keeps_a_1us_spike`` (15 mVpp, the old fold read
+       11.67), ``test_folded_pp_on_simulator_steps``; ``ripple``,
+       ``glitch_range``
+     - fixed: ripple 13.6 to 15.6, 15.5 to 17.8 and 11.8 to 13.6 mVpp at tt, ss_cold and ff_hot, met in all 18 runs; glitch_range 114.9, 120.7 and 107.6 mVpp, stretch, not reduced (R7)
+   * - D2
+     - Input impedance read 2.3 times high from the electrode resistors'
+       current alone.
+     - Each pin is fed through a 0 V source in ``benches/common.sp``, and
+       the wake benches take the whole pin current (item 39).
+     - ``test_wake_input_impedance_of_known_load`` (80 MOhm stand-in, the
+       old measure read 137.2); ``zin``
+     - fixed: zin 85.1, 91.6 and 74.6 MOhm at tt, ss_cold and ff_hot, met; the older figures of item 39 were not rerun
+   * - D3
+     - Power-down current left out the INP and INN pins.
+     - The supply bench sums the mean current of every pin, in the active
+       figure too.
+     - ``test_supply_sums_every_pin`` (12.45 nA stand-in, 3.45 without the
+       inputs); ``i_pd``, ``i_active``
+     - fixed: i_pd 10.45 nA at ff_hot, of which INP and INN 0.44 nA each; i_active 13.18 uA at tt; both met
+   * - D4
+     - Transient runs that stop give no figure (ss_cold chop samples 2 and
+       3, wake).
+     - The transient benches are command benches of
+       ``riegel/transient.py``, which reruns a stopped run from the start
+       with a 50, 25 and 10 ns step limit in turn and says so on stderr
+       (item 52). A second ``tran`` in the deck itself is voided by
+       signoff. The cause of the stops is not found (item 8).
+     - ``tests/test_transient.py``; every transient row of ``signoff run``
+     - fixed for the figures: every transient run gives its figure at every corner and sample; chop at ss_cold samples 2 and 5 stop with 50 ns and finish with 25 ns; the cause of the stops stays open (item 8)
+   * - D5
+     - gp_shift read from held operating points that never settle.
+     - Taken from the chop bench's period averages of GP, GN and VCMI over
+       its window, at every corner and sample (item 45).
+     - ``tests/test_post.py`` chop cases with known shifts; ``gp_shift``
+     - met: 0.21 to 3.60 mV over every corner and sample, a lower bound of the settled shift, since GP and GN still rise in the window (4.9 mV over 4.2 to 5.0 ms in a 5 ms scratch run at tt)
+   * - D6
+     - pm_rrl measured on the held loop, where the sense corner cancels the
+       integrator.
+     - The held loop with the sense transfer taken at 10 kHz,
+       T(f) = T_held(f) |H_s(10 kHz)| / H_s(f), stated in the stab deck
+       (item 46).
+     - ``tests/test_measure.py`` loop behind an 850 Hz high-pass;
+       ``pm_rrl``
+     - met: 89.3, 86.8 and 89.5 deg at tt, ss_cold and ff_hot; the held sense corner lies near 10 kHz at tt, where the held operating point puts the sense nodes 149 mV above REFERENCE
+   * - D7
+     - The planted chop_in slip reaches no run, because chop_in is
+       simulated as drawn.
+     - A second slip on a block simulated as a schematic:
+       ``tests/faults/bias_decap_pins.patch`` writes the VCMI decoupling
+       device with drain and gate swapped, so its 5.9 pF leave VCMI.
+     - ``[[fault]]`` on ``spec:startup``; the chop_in slip stays a listed
+       miss
+     - caught by the sign-off run's fault check (startup 350 us at every corner in a patched copy, against 42 to 59 us); the chop_in slip stays a listed miss
+   * - D8
+     - CPU time of ``.ci/run`` over 160 minutes.
+     - The 50 ns step limit only on reruns was tried (D4), but 24 of 36
+       first runs stopped without it, mostly at the 0.7 ms edge, so the
+       first run keeps the limit (item 52).
+     - ``.ci/run`` with ``time``; README section 2 lists each bench's run
+       time
+     - open: 269 CPU minutes (user) and 42 min 40 s on eight cores in the final CI of this landing, about 135 minutes on two cores; ci_cpu_time pending

@@ -256,7 +256,8 @@ front, and runs them in ngspice on one thread.
   and gives the closed-loop gain, the OTA gain in the loop, the charge
   balance of GP and the output impedance.
 * ``model_gain.sp`` repeats ``benches/gain.sp``, +1 mV then -1 mV through
-  the electrode model with its 50 ns step limit on one line.
+  the electrode model, run by ``riegel/transient.py`` with a 50 ns step
+  limit and smaller ones on a rerun.
 
 From these the bench fits the parameters of section 3 and writes them to
 ``model_parameters.svh`` and ``model_fit.txt`` in the run folder. The
@@ -329,13 +330,19 @@ beside those of the transistor benches in README section 2.
      - 1.00
    * - Input impedance at +5 mV (MOhm)
      - 138
-     - 189
+     - 85.1
    * - Edge glitch at +5 mV (mVpp)
      - 74.3
-     - 82.2
+     - 114.9
    * - Gain from +5 to +4 mV (dB)
      - 32.18
      - 32.16
+
+The transistor figures of input impedance and glitch take the whole pin
+current and the fold on the simulator's time points (design review D1 and
+D2). The model's input impedance lies 1.6 times above them and its glitch
+35 % below, so the model's PFL and edge glitch are not yet fitted to the
+transistors.
 
 Each part of the bench took the wall and CPU time below at tt, one run at a
 time beside the work of other projects on the same machine.

@@ -12,8 +12,8 @@ Each row of signoff/riegel.toml and its included limits gets one line, in
 file order, with its figure at each corner (a range over mismatch samples),
 the netlist that made it and its status. A row listed in signoff/pending is
 pending whatever its figures, and a row that some run left without a figure
-is not measured. A 3sigma row is judged on the mean plus three sample
-standard deviations.
+is not measured. A 3sigma row is judged at each corner on the mean plus
+three sample standard deviations of that corner's samples.
 
 A run's time is the span of its folder's file times, from the deck or
 command line that signoff writes first to the last log. Each run is one
@@ -149,26 +149,30 @@ def source(spec):
     return SOURCES.get(bench, "transistors, core extracted")
 
 
+def three_sigma(numbers):
+    """Mean plus three sample standard deviations of one corner's samples."""
+    if len(numbers) < 2:
+        return list(numbers)
+    mean = sum(numbers) / len(numbers)
+    sigma = (sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1)) ** 0.5
+    return [mean + 3 * sigma]
+
+
 def table_rows(specs, figures, listed):
     lines = []
     for spec in specs:
         corners = spec.get("corners", list(CORNERS))
         found = figures.get(spec["name"], {})
         samples = spec.get("samples", 1)
-        cells, every, complete = [], [], True
+        cells, judged, complete = [], [], True
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
                 continue
             numbers = found.get(corner, [])
             cells.append(cell(numbers, samples))
-            every += numbers
+            judged += three_sigma(numbers) if spec.get("statistic") == "3sigma" else numbers
             complete = complete and len(numbers) >= samples
-        judged = every
-        if spec.get("statistic") == "3sigma" and len(every) > 1:
-            mean = sum(every) / len(every)
-            sigma = (sum((value - mean) ** 2 for value in every) / (len(every) - 1)) ** 0.5
-            judged = [mean + 3 * sigma]
         if spec["name"] in listed:
             status = "pending"
         elif not all(within(spec, value) for value in judged):

@@ -104,3 +104,16 @@ def test_run_times_need_runs(tmp_path):
     (tmp_path / "chop" / "tt").mkdir(parents=True)
     with pytest.raises(results.ResultsError):
         results.run_times(tmp_path)
+
+
+def test_three_sigma_is_judged_at_each_corner():
+    # tt mean 10, sd 1 gives 13; ff_hot mean 18, sd 0.5 gives 19.5; pooled
+    # over both corners the spread alone would reach beyond 20
+    row = {"name": "ripple_3sigma", "figure": "chop.ripple_mvpp", "max": 20, "samples": 3,
+           "statistic": "3sigma", "corners": ["tt", "ff_hot"]}
+    figures = {"ripple_3sigma": {"tt": [9.0, 10.0, 11.0], "ff_hot": [17.5, 18.0, 18.5]}}
+    assert results.three_sigma([9.0, 10.0, 11.0]) == pytest.approx([13.0])
+    line = results.table_rows([row], figures, set())[0]
+    assert line[-1] == "met"
+    figures["ripple_3sigma"]["ff_hot"] = [17.0, 18.0, 19.0]
+    assert results.table_rows([row], figures, set())[0][-1] == "missed"

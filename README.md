@@ -59,7 +59,7 @@ which the comment line above the device gives.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot
 (1.32 V, 70 C, passives bcs). All figures in the table below come from
-`signoff run signoff/riegel.toml` of this landing (report in `build/signoff/riegel/`),
+`signoff run signoff/riegel.toml` in the `.ci/run` named at the end of this section,
 and `doc/results.py` writes the table from that run's folders, as it does the
 datasheet's. Every transistor bench simulates the whole macro with the input chopper,
 the feedback chopper, the CMFB and the OTA as drawn and extracted, and the other blocks
@@ -76,59 +76,91 @@ figure.
 | Closed-loop gain, whole circuit on transistors, typical corner (gain_tt) | 31.5 to 32.5 dB | 32.16 |  |  | transistors, core extracted | met |
 | Closed-loop gain from period-averaged output, +-1 mV steps through the electrode model (gain) | 31.5 to 32.5 dB | 32.16 | 32.12 | 32.09 | transistors, core extracted | met |
 | Input noise at 10 kHz, .noise estimate with switches held in each phase (noise_10k) | at most 80 nV/rtHz | 56.38 | 55.91 | 64.18 | transistors, core extracted | met |
-| Residual input offset magnitude, untrimmed, fixed-seed mismatch (offset) | at most 20 uV | 1.234 to 6.96 | 0.5307 to 8.791, 2 of 6 none | 3.359 to 4.433 | transistors, core extracted | pending |
-| Differential output ripple at 10 kHz, fixed-seed mismatch (ripple) | at most 20 mVpp | 7.05 to 8.351 | 8.929 to 11.96, 2 of 6 none | 5.611 to 7.347 | transistors, core extracted | pending |
-| Power-down falling to READY with period-averaged output within 1 mV of settled (wakeup) | at most 2 ms | 1 | none | 1 | transistors, core extracted | pending |
-| Supply current in power-down (i_pd) | at most 20 nA |  |  | 9.562 | transistors, core extracted | met |
+| Residual input offset magnitude, untrimmed, fixed-seed mismatch (offset) | at most 20 uV | 1.234 to 6.959 | 0.5306 to 8.994 | 3.36 to 4.433 | transistors, core extracted | met |
+| Differential output ripple at 10 kHz, fixed-seed mismatch (ripple) | at most 20 mVpp | 13.58 to 15.61 | 15.54 to 17.82 | 11.77 to 13.59 | transistors, core extracted | met |
+| Power-down falling to READY with period-averaged output within 1 mV of settled (wakeup) | at most 2 ms | 1 | 0.95 | 1 | transistors, core extracted | met |
+| Supply current in power-down (i_pd) | at most 20 nA |  |  | 10.45 | transistors, core extracted | met |
 | Supply current, active (i_active) | at most 20 uA | 13.18 |  |  | transistors, core extracted | met |
 | Integrated input noise 0.5 to 250 Hz, estimated from .noise (noise_int) | at most 1.2 uVrms | 0.8435 | 0.8383 | 0.9517 | transistors, core extracted | met, stretch |
 | CMRR at 50 Hz on the model, capacitor spread from mismatch runs (cmrr_50) | at least 80 dB | 102 | 93.94 | 97.02 | model | met, stretch |
 | Differential loop phase margin, switches held in each phase (pm_dm) | at least 60 deg | 91.04 | 89.29 | 90.77 | transistors, core extracted | met |
 | Common-mode feedback loop phase margin, switches held in each phase (pm_cm) | at least 45 deg | 63.5 | 65.97 | 60.42 | transistors, core extracted | met |
-| Ripple-reduction loop phase margin, switches held in each phase (pm_rrl) | at least 45 deg | none | 88.1 | none | transistors, core extracted | pending |
-| Reference start-up, from a supply ramp and from power-down falling (startup) | at most 250 us | 58.55 | 50.61 | 42.17 | transistors, core extracted | met |
-| Model gain against the transistors (model_gain) | at most 0.2 dB | 0.01951 |  |  | model | met |
+| Ripple-reduction loop phase margin, switches held in each phase (pm_rrl) | at least 45 deg | 89.32 | 86.81 | 89.47 | transistors, core extracted | met |
+| Reference start-up, from a supply ramp and from power-down falling (startup) | at most 250 us | 58.53 | 50.62 | 42.17 | transistors, core extracted | met |
+| Model gain against the transistors (model_gain) | at most 0.2 dB | 0.0195 |  |  | model | met |
 | Self-checking sequencer bench around the model, failed checks (logic_bench) | 0 | 0 |  |  | RTL in Icarus | met |
 | Sequencer reset test in Icarus, unknown outputs (logic_reset) | 0 | 0 |  |  | RTL in Icarus | met |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate (flow_slack) | at least 0 ns | 0.1241 |  |  | stock flow | met |
 | Routing and timing-rule violations after the stock flow (flow_violations) | 0 | 0 |  |  | stock flow | met |
 | Input chopper on-resistance at VCM +-5 mV, worst switch (ron_in) | at most 4.5 kOhm | 0.2486 | 0.9201 | 0.1406 | chop_in, extracted | met |
-| Differential input impedance from the mean input current at +5 mV (zin) | at least 25 MOhm | 188.8 | none | 163.8 | transistors, core extracted | pending |
-| Shift of GP, GN from VCMI at the operating point, magnitude (gp_shift) | at most 20 mV | 119 | 15.18 | 207.7 | transistors, core extracted | pending |
+| Differential input impedance from the mean input current at +5 mV (zin) | at least 25 MOhm | 85.15 | 91.62 | 74.64 | transistors, core extracted | met |
+| Shift of GP, GN from VCMI, period averages of the chopped run, fixed-seed mismatch, magnitude (gp_shift) | at most 20 mV | 1.143 to 1.827 | 0.2099 to 0.4681 | 0.9467 to 3.599 | transistors, core extracted | met |
 | OTA open-loop DC gain from the differential loop gain (a0) | at least 80 dB | 93.32 | 98.83 | 79.41 | transistors, core extracted | pending |
-| Gain of a 1 mV step from +5 to +4 mV at the range limit, period-averaged (gain_range) | 31.5 to 32.5 dB | 32.16 | none | 32.1 | transistors, core extracted | pending |
-| Period-folded output ripple at +5 mV, chopper-edge glitch included (glitch_range) | at most 20 mVpp | 82.24 | none | 72 | transistors, core extracted | missed, stretch |
+| Gain of a 1 mV step from +5 to +4 mV at the range limit, period-averaged (gain_range) | 31.5 to 32.5 dB | 32.16 | 32.12 | 32.1 | transistors, core extracted | met |
+| Period-folded output ripple at +5 mV, chopper-edge glitch included (glitch_range) | at most 20 mVpp | 114.9 | 120.7 | 107.6 | transistors, core extracted | missed, stretch |
 | Wake-up at +5 mV, and at -5 mV after a 20 us PD pulse, fixed-seed mismatch (wakeup_mm) | at most 2 ms | 0.98, 2 of 6 none |  |  | transistors, core extracted | pending |
 | Wake-up at -5 mV after a 20 us power-down pulse on a settled macro, fixed-seed mismatch (wakeup_pulse) | at most 2 ms | 0.98, 2 of 6 none |  |  | transistors, core extracted | pending |
-| Differential output ripple, three sigma about the mean (ripple_3sigma) | at most 20 mVpp, 3sigma of the samples | 7.05 to 8.351 | 8.929 to 11.96, 2 of 6 none | 5.611 to 7.347 | transistors, core extracted | not measured, stretch |
-| Ripple envelope overshoot after HOLD release, fixed-seed mismatch (rrl_overshoot) | at most 20 % | 1.167 to 2.192, 2 of 6 none |  |  | transistors, core extracted | pending |
+| Differential output ripple, three sigma about the mean (ripple_3sigma) | at most 20 mVpp, 3sigma of the samples | 13.58 to 15.61 | 15.54 to 17.82 | 11.77 to 13.59 | transistors, core extracted | met, stretch |
+| Ripple envelope overshoot after HOLD release, fixed-seed mismatch (rrl_overshoot) | at most 20 % | 1.168 to 2.193, 2 of 6 none |  |  | transistors, core extracted | pending |
 | Closed-loop gain of the real-number model, parameters from the corner's block runs (gain_model) | 31.5 to 32.5 dB | 32.18 | 32.16 | 32.11 | model | met |
 
 <!-- results end -->
 
-Three transient runs stop at ss_cold with 'timestep too small' at a clock edge (chop
-samples 2 and 3, wake), and two mismatch wake runs (samples 4 and 6) still move more
-than 0.1 mV over their last five periods (items 8, 40 and 47 of `doc/failures.rst`).
-The operating points of the noise and stab benches converge only through ngspice's
-transient fallback, because the held phase leaves the OTA's differential output and
-the RRL integrator without a DC path (item 45), so the noise figures are provisional,
-gp_shift reads far above settled values and the held RRL loop has no crossing at tt
-and ff_hot. The open-loop gain at ff_hot is 0.6 dB short of its 80 dB (item 44). The
-ripple row folds the output on 200 points a period and steps over the spike after
-each edge. Folded on the simulator's own time points, the tt samples of the same run
-read 13.6 to 15.6 mVpp, about twice the row's figure (datasheet, Figure 3). The
-planted capnet and sequencer faults are caught, and the chop_in fault stays a listed
-miss.
+Every transient run of this landing's sign-off gives its figure at every corner and
+sample. The open rows are a0 at ff_hot, 0.6 dB short of 80 dB (item 44), and the three
+rows of the mismatch wake runs, where samples 4 and 6 still move 0.110 and 0.108 mV over
+the last five periods of the second wake-up (items 40 and 47). The stretch row
+glitch_range reads 107.6 to 120.7 mVpp, since the swapped Cfb and Cpf pull the outputs
+at each edge at +5 mV (item 40). The planted capnet, sequencer and bias faults are
+caught, and the chop_in fault stays a listed miss. `doc/design_review.rst` section 4
+holds the review of the drawn core with the runs behind each figure.
 
-Every transient deck runs with ngspice's KLU solver, 1 TOhm from each node to ground
-(`rshunt`) and a 50 ns step limit (item 8). Runs without the limit stop at the clock
-edge where HOLD falls (item 48). The specification check of this landing's sign-off
-run took 2,438 s and the faults 370 s, and the run used 264 CPU minutes while other
-work shared the machine. `.ci/run` on a clean clone of this landing with an empty HOME
-exited 0 in 48 minutes 32 seconds on eight cores and used 291 CPU minutes (404 tests
-passed, both configurations SIGNOFF OPEN, figures identical to the sign-off run). That
-is over the aims of 30 minutes and 160 CPU minutes, and on two cores it would take
-about 146 minutes, over CI's limit of 120. The item stands in `signoff/pending`.
+The ripple rows fold the output on every phase at which the simulator wrote a time
+point, so the spike after each chopper edge counts in full. The input impedance takes
+the whole current of each pin through a 0 V source, and the supply currents sum every
+pin, the inputs included. gp_shift comes from the chop bench's period averages of GP,
+GN and VCMI, and GP and GN still rise by about 0.2 mV a period in its window, so the
+row reads a lower bound of the settled shift (about 5 mV in a 5 ms scratch run at tt,
+`doc/failures.rst` item 45). pm_rrl is the margin of the held loop with the RRL's
+sense transfer taken at the chopping frequency (item 46). The noise and stab benches
+keep their held-phase analyses, whose operating points come from ngspice's transient
+fallback (item 45).
+
+Every transient bench (gain, supply, chop, wake, wake_mm, start and the model bench's
+transistor run) is a command of `riegel/transient.py`. It runs the deck with a 50 ns
+step limit, and reruns a run that stops short of its end with 25 and then 10 ns, saying
+so on stderr (item 52). Without a limit 24 of 36 runs stopped, mostly at the clock edge
+where HOLD falls, whose cause is not found (item 8). The table below
+gives each bench's runs, its reruns and the run time summed over its runs, from the
+folders of the `.ci/run` named below. Each run is one ngspice thread and the runs had
+a core each, so the run time is close to the CPU time.
+
+<!-- times begin -->
+
+| Bench | Runs | Reruns | Run time (min) |
+|---|---|---|---|
+| chop | 18 | 2 | 90.8 |
+| flow | 1 | 0 | 1.0 |
+| gain | 3 | 0 | 13.5 |
+| logic | 1 | 0 | 0.1 |
+| model | 3 | 0 | 11.9 |
+| noise | 3 | 0 | 6.2 |
+| ron | 3 | 0 | 0.0 |
+| stab | 3 | 0 | 19.8 |
+| start | 3 | 0 | 6.6 |
+| supply | 2 | 0 | 9.8 |
+| wake | 3 | 0 | 23.9 |
+| wake_mm | 6 | 0 | 66.6 |
+| all | 49 | 2 | 250.2 |
+
+<!-- times end -->
+
+`.ci/run` on a clean clone of this landing with an empty HOME exited 0 in 42 minutes
+40 seconds on eight cores and used 269 CPU minutes (user): 456 tests passed, both
+configurations SIGNOFF OPEN, the specification check 2,020 s and the faults 389 s. The
+table above comes from that run. On two cores it would take about 135 minutes, over
+CI's limit of 120, and it is over the aims of 30 minutes and 160 CPU minutes, so the
+item stands in `signoff/pending` with the attempts of items 8, 48 and 52.
 
 ## 3. Layout
 
