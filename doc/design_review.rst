@@ -203,7 +203,8 @@ landing, unless they name another run.
        wake deck, so settling taken from the last two periods is early.
      - The wake measurement fails when the output moves more than 0.1 mV
        over its last five periods. Cpf is now Cfb's twin, which raised the
-       input impedance from 75 to 140 MOhm at tt (wake bench).
+       input impedance from 75 to 140 MOhm at tt (wake bench, on the
+       resistor current alone, see D2).
      - ``wakeup``, ``wakeup_mm``, ``wakeup_pulse``; the 15 ms run of
        ``doc/failures.rst`` item 42
      - wakeup 1.0, 0.95 and 1.0 ms, met; wakeup_mm and wakeup_pulse 0.98 ms in four of six samples, and samples 4 and 6 fail the drift check by 0.010 and 0.008 mV at the second wake-up, where in sample 4 the RRL still converges from the release step on its sense nodes (items 40 and 47); pending
@@ -295,9 +296,9 @@ in the status column come from the sign-off run of this landing (the
      - Transient runs that stop give no figure (ss_cold chop samples 2 and
        3, wake).
      - The transient benches are command benches of
-       ``riegel/transient.py``, which reruns a stopped run from the start
-       with a 50, 25 and 10 ns step limit in turn and says so on stderr
-       (item 52). A second ``tran`` in the deck itself is voided by
+       ``riegel/transient.py``, which runs each deck with a 50 ns step
+       limit and reruns a stopped run from the start with 25 and then
+       10 ns, saying so on stderr (item 52). A second ``tran`` in the deck itself is voided by
        signoff. The cause of the stops is not found (item 8).
      - ``tests/test_transient.py``; every transient row of ``signoff run``
      - fixed for the figures: every transient run gives its figure at every corner and sample; chop at ss_cold samples 2 and 5 stop with 50 ns and finish with 25 ns; the cause of the stops stays open (item 8)

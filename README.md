@@ -243,7 +243,7 @@ The following changes were made against the architecture, for the reasons given.
 | Input pair of 160 um2 in 1 um fingers, VCMI replica with the same fingers | lower gate current against the pseudo-resistors, and VCMI at the pair's own Vsg |
 | PMOS gain boosters on a replica, cascode sources at a PTAT reference | the NMOS boosters starved the cascode at ss_cold |
 | Cascoded gm-C RRL integrator with chopped pair and sinks | the first integrator had a DC gain of about 2 |
-| Cpf drawn as Cfb's twin, 240 fF | the input impedance rose from 75 to 140 MOhm at tt |
+| Cpf drawn as Cfb's twin, 240 fF | the input impedance rose from 75 to 140 MOhm at tt, both read on the resistor current alone (`doc/failures.rst` item 39) |
 | The PFL's output-side clamps are stacks of three ELTs | single clamps let 7.8 nA from VCM in power-down at ff_hot |
 | The OTA's NMOS chopper sits at the cascode drains, not the cascode sources | with boosted cascodes, a booster's offset stepped the fold nodes at every edge and gave 32 to 233 uV of offset in the previous landing |
 
