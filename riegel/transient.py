@@ -75,8 +75,6 @@ def stop_time(lines):
 def with_limit(lines, limit):
     """Deck lines with the tran line's largest step set to LIMIT seconds."""
     index, fields = tran_line(lines)
-    if limit is None:
-        return list(lines)
     numbers = [field for field in fields if field.lower() != "uic"]
     start = numbers[2] if len(numbers) > 2 else "0"
     tail = " uic" if any(field.lower() == "uic" for field in fields) else ""
@@ -103,7 +101,7 @@ def last_time(path):
 # Runs
 # ----------------------------------------------------------------------------
 def attempt_name(stem, limit):
-    return stem if limit is None else f"{stem}_limit_{limit * 1e9:.0f}ns"
+    return f"{stem}_limit_{limit * 1e9:.0f}ns"
 
 
 def why_stopped(status, text, folder, files, stop):
@@ -153,10 +151,10 @@ def run_transient(template, folder, header, netlist, report=sys.stderr):
         cpu, wall = cpu_seconds() - cpu, time.monotonic() - wall
         reason = why_stopped(status, text, folder, files, stop)
         with open(summary, "a", encoding="ascii") as handle:
-            handle.write(f"{number} {0 if limit is None else limit:g} {stop:g} "
+            handle.write(f"{number} {limit:g} {stop:g} "
                          f"{'finished' if reason is None else 'stopped'} {cpu:.1f} {wall:.1f}"
                          f"{'' if reason is None else '  # ' + reason}\n")
-        step = "ngspice's own largest step" if limit is None else f"a {limit * 1e9:.0f} ns step limit"
+        step = f"a {limit * 1e9:.0f} ns step limit"
         if reason is None:
             print(f"transient: {stem} finished with {step} in {cpu:.0f} s CPU (attempt {number})",
                   file=report)

@@ -92,7 +92,6 @@ def test_spice_number_garbled(text):
 
 def test_limit_rewrites_the_tran_line():
     lines = ["title", "tran 0.2u 2m", "wrdata a.txt v(x)"]
-    assert transient.with_limit(lines, None) == lines
     assert transient.with_limit(lines, 50e-9)[1] == "tran 0.2u 2m 0 5e-08"
     assert transient.with_limit(["t", "tran 1u 3m 1m 100n uic"], 25e-9)[1] == "tran 1u 3m 1m 2.5e-08 uic"
     assert transient.stop_time(lines) == pytest.approx(2e-3)
@@ -127,6 +126,7 @@ def test_a_stopped_run_is_rerun_with_a_limit(bench, tmp_path, monkeypatch, capsy
     folder, header, netlist = bench
     text = transient.run_transient("rc.sp", folder, header, netlist, sys.stderr)
     assert "aborted" not in text
+    assert (folder / "rc_limit_50ns.sp").is_file()
     rows = (folder / transient.SUMMARY).read_text().splitlines()
     assert [row.split()[3] for row in rows[1:]] == ["stopped", "finished"]
     assert (folder / "rc_limit_25ns.sp").read_text().count("tran 1u 100u 0 2.5e-08") == 1
@@ -149,7 +149,7 @@ def test_a_real_run_finishes_first_time(bench):
 
 def test_no_attempt_finishes(bench, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
-    monkeypatch.setattr(transient, "STEP_LIMITS", (None, 100e-9))
+    monkeypatch.setattr(transient, "STEP_LIMITS", (100e-9, 50e-9))
     folder, header, netlist = bench
     with pytest.raises(SpiceError, match="no run of 2 reached its end, the last with: doAnalyses"):
         transient.run_transient("rc.sp", folder, header, netlist, sys.stderr)
