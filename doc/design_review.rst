@@ -73,7 +73,8 @@ status in this landing. Rows named in the last column are rows of
        replica in bias at 0.25 uA (280 to 350 MOhm), an input pair of
        10 um fingers with 9 to 47 pA of gate current, and RRL sense nodes
        with PMOS pseudo-resistors to a reference (failures items 6, 15, 32).
-     - ``gp_shift`` (noise bench operating point)
+     - ``gp_shift`` (noise bench operating point, since this landing the
+       chop bench's period averages)
      - 2.8 mV at tt and -12.7 mV at ff_hot from true operating points; the
        bench's transient operating points read 117, 20 and 218 mV
        (failures item 33); pending
@@ -183,13 +184,13 @@ landing, unless they name another run.
        noise_10k is 198 to 351 nV/rtHz and gp_shift 125 mV.
      - The pseudo-resistors take their gate from a replica of VCMI at a small set current (bias port PSEUDO_GATE), 352 MOhm at tt. The input pair is 160 um2 in 1 um fingers, and the VCMI replica uses the pair's fingers (``doc/failures.rst`` items 30 to 33).
      - ``noise_10k``, ``gp_shift``; noise bench group table, with the OTA's devices grouped by their nets so that the extracted OTA is grouped too
-     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points, input pair 52 to 54 % of the noise power; gp_shift met, 0.21 to 3.60 mV from the chopped run (D5)
+     - noise_10k met, 56.4, 55.9 and 64.2 nV/rtHz from transient operating points, input pair 52 to 54 % of the noise power; gp_shift 0.21 to 3.60 mV from the chopped run, a lower bound of the settled shift (D5), pending as gp_shift_settling
    * - R3
      - RRL integrator with a DC gain of about 2, so offset reaches 278 uV
        and ripple 529 mVpp, and pm_rrl has no crossing.
      - A cascoded gm-C integrator with a 40 um2 PMOS pair, chopped pair and sinks, 53 dB of DC gain at tt (``doc/failures.rst`` items 12 and 34 to 38). rrl_overshoot is taken from the mismatch wake runs.
      - ``offset``, ``ripple``, ``pm_rrl``, ``rrl_overshoot``
-     - offset 0.53 to 8.99 uV and ripple 11.8 to 17.8 mVpp in all 18 runs, met; the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl met, 86.8 to 89.5 deg with the sense transfer taken at 10 kHz (D6)
+     - offset 0.53 to 8.99 uV and ripple 11.8 to 17.8 mVpp in all 18 runs, within the limits, the offset averaged over a window in which it still drifts by up to 4 uV (pending as chop_window_settling); the offset came from the OTA's boosters, and the NMOS chopper now sits at the cascode drains (items 41 and 44); pm_rrl met, 86.8 to 89.5 deg with the sense transfer taken at 10 kHz (D6)
    * - R4
      - At ss_cold the NMOS cascode has about 50 mV at the low output, so the
        gain at +5 mV is 2.5 % low.
@@ -307,7 +308,7 @@ in the status column come from the sign-off run of this landing (the
      - Taken from the chop bench's period averages of GP, GN and VCMI over
        its window, at every corner and sample (item 45).
      - ``tests/test_post.py`` chop cases with known shifts; ``gp_shift``
-     - met: 0.21 to 3.60 mV over every corner and sample, a lower bound of the settled shift, since GP and GN still rise in the window (4.9 mV over 4.2 to 5.0 ms in a 5 ms scratch run at tt)
+     - open: 0.21 to 3.60 mV over every corner and sample, which signoff passes, but a lower bound of the settled shift, since GP and GN still rise in the window (4.9 mV over 4.2 to 5.0 ms in a 5 ms scratch run at tt, where the window reads 1.3 mV); the settled shift is not shown within 20 mV at ff_hot samples 3 and 4; pending as gp_shift_settling
    * - D6
      - pm_rrl measured on the held loop, where the sense corner cancels the
        integrator.

@@ -703,9 +703,17 @@ from the first to the last period. In a scratch rerun of the previous
 sign-off run's chop folder at tt sample 1 it reads 1.31 mV, still rising
 by about 0.18 mV a period after HOLD release (drift 1.27 mV over the
 window). A copy run to 5 ms gave 3.94 mV over 3 to 4 ms and 4.92 mV over
-4.2 to 5.0 ms, so the settled shift is about 5 to 8 mV, inside 20 mV, and
-the row reads a lower bound of it. The noise bench no longer prints
-gp_shift.
+4.2 to 5.0 ms, with a fitted settled value near 7.4 mV, so the row reads
+a lower bound of the shift. In the final CI run of this landing the last
+period of the window reads up to 4.73 mV at ff_hot sample 3, against
+2.18 mV in its first, and scaled as at tt the settled shift there may come
+near 20 mV, which no run shows. The same window also holds the chop
+output's drift: the offset of ss_cold sample 6 reads 0.5 uV over the
+window and 4.4 uV over its last period, every sub-window under 10.5 uV. A
+longer chop deck would settle both, at about 70 CPU seconds per
+millisecond and run, which CI's time does not allow now. Both stand in
+``signoff/pending`` under keys of their own. The noise bench no longer
+prints gp_shift. Open.
 
 46. Held RRL loop below unity at every frequency
 ------------------------------------------------
@@ -847,3 +855,11 @@ time point, which needs no grid, and a test with a 1 us spike of known
 height checks it. Refolded, the previous sign-off run's chop runs read
 13.6 to 15.6 mVpp at tt, 15.5 to 17.7 at ss_cold and 11.8 to 13.6 at
 ff_hot, and glitch_range 114.9 and 107.6 mVpp at tt and ff_hot. Closed.
+
+54. Model input impedance above the transistors'
+------------------------------------------------
+With the whole pin current (design review D2), the transistors' input
+impedance at +5 mV and tt is 85.1 MOhm, while the model's own runs give
+138 MOhm, and the model's edge glitch is 74.3 against 114.9 mVpp. The
+model returns more of Cin's charge through its PFL than the transistors
+do. The cause is not traced and the model is not refitted. Open.

@@ -121,7 +121,9 @@ the whole current of each pin through a 0 V source, and the supply currents sum 
 pin, the inputs included. gp_shift comes from the chop bench's period averages of GP,
 GN and VCMI, and GP and GN still rise by about 0.2 mV a period in its window, so the
 row reads a lower bound of the settled shift (about 5 mV in a 5 ms scratch run at tt,
-`doc/failures.rst` item 45). pm_rrl is the margin of the held loop with the RRL's
+`doc/failures.rst` item 45). The settled shift is not shown within 20 mV at every
+sample, and the chop output's offset also drifts by up to 4 uV across the window, so
+both stand in `signoff/pending` under keys of their own although their rows pass. pm_rrl is the margin of the held loop with the RRL's
 sense transfer taken at the chopping frequency (item 46). The noise and stab benches
 keep their held-phase analyses, whose operating points come from ngspice's transient
 fallback (item 45).
