@@ -253,11 +253,12 @@ landing, unless they name another run.
 
 The landing that drew the OTA, the CMFB and both choppers was reviewed from
 a sign-off run on a clean clone, with a few runs of the review's own. Its
-findings D1 to D8 concern the measurements and the runs, and D9 to D15 the
-circuit and the layout. The table below holds each finding taken up so
-far with its fix, the test or run that covers it and its status. Figures
-in the status column come from the sign-off run of this landing (the
-``.ci/run`` named in the README), unless they name another run.
+findings D1 to D8 concern the measurements and the runs, D9 to D15 the
+circuit and the layout, and D16 the documents. The table below holds each
+finding taken up so far with its fix, the test or run that covers it and
+its status. Figures in the status column come from the sign-off run of
+this landing (the ``.ci/run`` named in the README), unless they name
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +336,10 @@ in the status column come from the sign-off run of this landing (the
      - ``.ci/run`` with ``time``; README section 2 lists each bench's run
        time
      - open: 269 CPU minutes (user) and 42 min 40 s on eight cores in the final CI of this landing, about 135 minutes on two cores; ci_cpu_time pending
+   * - D16
+     - Datasheet allowed output loads below 2 pF, where pm_cm fails, and
+       called the sequencer's standard-cell NMOS ELTs.
+     - Output load stated as 2 pF. ELT sentence limited to the analog
+       blocks and the sequencer's output drivers.
+     - documents only
+     - fixed

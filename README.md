@@ -3,10 +3,12 @@
 riegel is a chopper-stabilised, capacitively coupled ECG front-end hard macro for an
 implantable cardiac monitor on IHP SG13G2. It amplifies the differential electrode
 signal by 32 dB with its offset and 1/f noise moved to the 10 kHz chopping frequency.
-Every NMOS is an enclosed-layout transistor (ELT), so that its leakage stays low after
-the dose that an implant takes near a radiotherapy field. The macro has a power-down
-pin and a defined wake-up. It uses sg13_lv devices only, on one 1.08 to 1.32 V
-supply, from 0 to 70 C.
+Every NMOS of the analog blocks and of the sequencer's output drivers is an
+enclosed-layout transistor (ELT), so that its leakage stays low after the dose that an
+implant takes near a radiotherapy field. The sequencer's standard cells use the kit's
+two-edge NMOS on VDDD, which is cut in power-down. The macro has a power-down pin and
+a defined wake-up. It uses sg13_lv devices only, on one 1.08 to 1.32 V supply, from 0
+to 70 C.
 
 The input chopper, the feedback chopper, the CMFB and the OTA are drawn in Magic
 and simulated as extracted in every bench. The other blocks are schematics. A
